@@ -1,0 +1,258 @@
+#!/usr/bin/env python3
+"""Core and reference measurements for the hogback testbenches."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+# The clamp gate has settled once it stays this close to its mid-half-period value
+SETTLE_BAND = 0.01
+
+# A step response whose overshoot is below this is taken as having none
+OVERSHOOT_FLOOR = 1e-3
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_columns(path, names):
+    """Reads a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise MeasureError(f"{path} has no data")
+    header = lines[0].split()
+    try:
+        data = np.array([[float(value) for value in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed line ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: rows do not match the header")
+    columns = {}
+    for name in names:
+        if name not in header:
+            raise MeasureError(f"{path}: no column {name}")
+        columns[name] = data[:, header.index(name)]
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return time, columns
+
+
+def crossings(time, values, level, direction):
+    """Interpolated times where values cross level, rising (+1) or falling (-1)."""
+    above = values >= level
+    if direction > 0:
+        index = np.where(~above[:-1] & above[1:])[0]
+    else:
+        index = np.where(above[:-1] & ~above[1:])[0]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def flips(time, outp, outn):
+    """Instants where the pair changes state, and which side turned on after each."""
+    difference = outp - outn
+    rising = crossings(time, difference, 0.0, +1)
+    falling = crossings(time, difference, 0.0, -1)
+    events = sorted([(t, "n") for t in rising] + [(t, "p") for t in falling])
+    if len(events) < 5:
+        raise MeasureError(f"only {len(events)} flips in the window")
+    return events
+
+
+def sample(time, values, instant):
+    return float(np.interp(instant, time, values))
+
+
+def flip_voltage(time, vx, events):
+    """Mean magnitude of the capacitor voltage at each flip (the extreme of each ramp)."""
+    peaks = []
+    for (start, _), (stop, _) in zip(events[:-1], events[1:]):
+        inside = (time >= start) & (time <= stop)
+        if not np.any(inside):
+            raise MeasureError("a half period holds no sample")
+        peaks.append(np.max(np.abs(vx[inside])))
+    return float(np.mean(peaks))
+
+
+def drain_levels(time, outp, events):
+    """On and off levels of one drain, sampled in the middle of each half period."""
+    on, off = [], []
+    for (start, side), (stop, _) in zip(events[:-1], events[1:]):
+        level = sample(time, outp, (start + stop) / 2)
+        (on if side == "p" else off).append(level)
+    if not on or not off:
+        raise MeasureError("the drain never changes state")
+    return float(np.mean(on)), float(np.mean(off))
+
+
+def gate_settling(time, outp, gate, events, band=SETTLE_BAND):
+    """Longest time from the drain's mid-swing crossing to the clamp gate staying within band
+    of its mid-half-period value, over the half periods in which this side is on."""
+    on, off = drain_levels(time, outp, events)
+    middle = (on + off) / 2
+    worst = None
+    for (start, side), (stop, _) in zip(events[:-1], events[1:]):
+        if side != "p":
+            continue
+        drain_edges = crossings(time, outp, middle, -1)
+        drain_edges = drain_edges[(drain_edges > start - (stop - start) / 2) & (drain_edges < stop)]
+        if len(drain_edges) == 0:
+            continue
+        edge = drain_edges[0]
+        settled = sample(time, gate, (start + stop) / 2)
+        inside = (time >= edge) & (time <= (start + stop) / 2)
+        outside = np.abs(gate[inside] - settled) > band
+        if np.any(outside):
+            last = time[inside][np.where(outside)[0][-1]]
+        else:
+            last = edge
+        delay = last - edge
+        worst = delay if worst is None else max(worst, delay)
+    if worst is None:
+        raise MeasureError("no drain edge found for the settling time")
+    return float(worst)
+
+
+def phase_margin(time, response, step_time):
+    """Phase margin, in degrees, of a loop whose closed-loop step response is taken as second order.
+    The overshoot gives the damping and the damping gives the margin."""
+    after = time >= step_time
+    if np.count_nonzero(after) < 10:
+        raise MeasureError("no samples after the step")
+    tail = response[after]
+    final = float(np.mean(tail[-max(len(tail) // 10, 1):]))
+    if abs(final) < 1e-12:
+        raise MeasureError("the step left no response")
+    peak = float(np.max(tail / final))
+    overshoot = peak - 1.0
+    if overshoot <= OVERSHOOT_FLOOR:
+        overshoot = OVERSHOOT_FLOOR
+    logarithm = math.log(overshoot)
+    damping = -logarithm / math.sqrt(math.pi ** 2 + logarithm ** 2)
+    margin = math.atan(2 * damping / math.sqrt(math.sqrt(1 + 4 * damping ** 4) - 2 * damping ** 2))
+    return math.degrees(margin), overshoot
+
+
+def measure_flip(folder):
+    time, c = read_columns(folder / "core_flip.txt",
+                           ["v(xvco.xa)", "v(xvco.xb)", "v(xvco.outp)", "v(xvco.outn)",
+                            "v(xvco.xcore.ga)", "v(xvco.xref.s1)", "v(xvco.xref.s2)", "v(vdd)"])
+    events = flips(time, c["v(xvco.outp)"], c["v(xvco.outn)"])
+    vx = c["v(xvco.xa)"] - c["v(xvco.xb)"]
+    flip = flip_voltage(time, vx, events)
+    reference = float(np.mean(c["v(xvco.xref.s1)"] - c["v(xvco.xref.s2)"]))
+    vdd = float(np.mean(c["v(vdd)"]))
+    on, off = drain_levels(time, c["v(xvco.outp)"], events)
+    settle = gate_settling(time, c["v(xvco.outp)"], c["v(xvco.xcore.ga)"], events)
+    return {
+        "flip_v": flip,
+        "ref_vflip_v": reference,
+        "flip_error_pct": 100 * (flip - reference) / reference,
+        "swing_v": vdd - on,
+        "off_drop_mv": 1000 * (vdd - off),
+        "gate_settle_ps": 1e12 * settle,
+    }
+
+
+def measure_loop(folder):
+    time, c = read_columns(folder / "ref_loop.txt", ["vg_base", "vg_step"])
+    step_time = float((folder / "step_time.txt").read_text().split()[0]) if (folder / "step_time.txt").is_file() else None
+    if step_time is None:
+        raise MeasureError("step_time.txt is missing")
+    margin, overshoot = phase_margin(time, c["vg_step"] - c["vg_base"], step_time)
+    return {"phase_margin_deg": margin, "overshoot_pct": 100 * overshoot}
+
+
+def settled_error(time, values, instant, final_start, final_stop):
+    """Error of values at instant against their mean over the final window, in percent."""
+    if instant > time[-1] or final_stop > time[-1] * (1 + 1e-9):
+        raise MeasureError("the run ends before the window")
+    window = (time >= final_start) & (time <= final_stop)
+    if np.count_nonzero(window) < 3:
+        raise MeasureError("too few samples in the final window")
+    final = float(np.mean(values[window]))
+    if abs(final) < 1e-6:
+        raise MeasureError("no settled value: the reference did not start")
+    return 100 * abs(sample(time, values, instant) - final) / abs(final), final
+
+
+# enable at 50 ns, low from 1.5 us to 1.52 us; the ramp case reaches vdd at 10 us
+START_CHECKS = {
+    "enable_error_pct": (350e-9, 1.3e-6, 1.5e-6),
+    "pulse_error_pct": (1.82e-6, 2.8e-6, 3.0e-6),
+}
+START_LIMIT_PCT = 1.0
+
+
+def measure_ref_start(folder):
+    figures = {}
+    time, c = read_columns(folder / "ref_start_enable.txt", ["imaster"])
+    finals = []
+    for name, (instant, start, stop) in START_CHECKS.items():
+        figures[name], final = settled_error(time, c["imaster"], instant, start, stop)
+        finals.append(final)
+    time, c = read_columns(folder / "ref_start_ramp.txt", ["imaster"])
+    window = (time >= 11.5e-6) & (time <= 12e-6)
+    if time[-1] < 12e-6 * (1 - 1e-9) or np.count_nonzero(window) < 3:
+        raise MeasureError("the ramp run ends before its final window")
+    ramp_final = float(np.mean(c["imaster"][window]))
+    figures["ramp_error_pct"] = 100 * abs(ramp_final - finals[0]) / abs(finals[0])
+    figures["starts"] = int(all(value < START_LIMIT_PCT for value in figures.values()))
+    return figures
+
+
+def deviation_pct(values, reference):
+    """The largest deviation from the reference value, in percent, with its sign."""
+    deviations = 100 * (np.asarray(values) - reference) / reference
+    return float(deviations[np.argmax(np.abs(deviations))])
+
+
+def measure_ref_temp(folder):
+    temperature, c = read_columns(folder / "ref_temp.txt", ["vflip", "vr", "vsw"])
+    if temperature[0] > -40 + 1e-6 or temperature[-1] < 125 - 1e-6:
+        raise MeasureError("the sweep does not span -40 to 125 C")
+    figures = {}
+    for name in ("vflip", "vsw"):
+        figures[f"{name}_27_v"] = sample(temperature, c[name], 27)
+    reference = sample(temperature, c["vr"], 27)
+    error = np.abs(c["vr"] - c["vflip"]) / np.abs(c["vflip"])
+    if np.any(error > 0.02):
+        raise MeasureError("the loop does not hold Vflip across R over the sweep")
+    figures["vflip_drift_pct"] = deviation_pct(c["vflip"], figures["vflip_27_v"])
+    figures["vsw_drift_pct"] = deviation_pct(c["vsw"], figures["vsw_27_v"])
+    figures["vr_27_v"] = reference
+    return figures
+
+
+MODES = {"flip": measure_flip, "loop": measure_loop, "ref_start": measure_ref_start, "ref_temp": measure_ref_temp}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("mode", choices=sorted(MODES))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+    if not args.folder:
+        print("no run folder: set SIGNOFF_DIR or --folder", file=sys.stderr)
+        return 2
+    try:
+        figures = MODES[args.mode](Path(args.folder))
+    except (MeasureError, OSError, ValueError) as error:
+        print(f"measurement failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

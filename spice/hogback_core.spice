@@ -1,0 +1,46 @@
+* hogback_core: source-coupled multivibrator core
+.subckt hogback_core vdd vss en vbn vbc vbl xa xb outp outn
+
+* cross-coupled pair
+* lvt, wide and short: weak inversion keeps the balanced gain above 2
+xma outp outn xa vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+xmb outn outp xb vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+
+* timing capacitor, two anti-parallel halves of about 0.95 pF
+xcx1 xa xb sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8
+xcx2 xb xa sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8
+
+* timing sources: I0 = 70 uA, seven units of the reference's 10 uA
+xsa xa vbc ya vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xba ya vbn vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xsb xb vbc yb vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xbb yb vbn vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+
+* loads
+xra vdd outp vss sky130_fd_pr__res_high_po w=1 l=14
+xrb vdd outn vss sky130_fd_pr__res_high_po w=1 l=14
+
+* clamps, gate one shifter drop below the drain
+* wide: moderate inversion, stiff enough at 2I and soft enough at balance
+xca outp ga vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.25 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+xcb outn gb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.25 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+
+* level shifters: followers draw no current from the drains
+* Each follower sits in its own p-well over deep n-well with body at source, so its
+* drop stays near the lvt threshold and the clamp turns on near 0.3 V.
+xfa vdd outp ga ga sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xla ga vbl vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfb vdd outn gb gb sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlb gb vbl vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* hold: en low ties xa to vdd so that side b always conducts first
+xha xa en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* matching dummy on xb, always off
+xhb xb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* estimated wire loads
+cwa xa vss 10f
+cwb xb vss 10f
+cwp outp vss 5f
+cwn outn vss 5f
+.ends hogback_core
