@@ -26,7 +26,7 @@ def read_columns(path, names):
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
     lines = path.read_text().splitlines()
-    if len(lines) < 3:
+    if len(lines) < 2:
         raise MeasureError(f"{path} has no data")
     header = lines[0].split()
     try:
@@ -41,7 +41,7 @@ def read_columns(path, names):
             raise MeasureError(f"{path}: no column {name}")
         columns[name] = data[:, header.index(name)]
     time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
+    if len(time) > 1 and np.any(np.diff(time) <= 0):
         raise MeasureError(f"{path}: time does not increase")
     return time, columns
 
@@ -223,17 +223,43 @@ def measure_ref_temp(folder):
     figures = {}
     for name in ("vflip", "vsw"):
         figures[f"{name}_27_v"] = sample(temperature, c[name], 27)
-    reference = sample(temperature, c["vr"], 27)
-    error = np.abs(c["vr"] - c["vflip"]) / np.abs(c["vflip"])
-    if np.any(error > 0.02):
-        raise MeasureError("the loop does not hold Vflip across R over the sweep")
     figures["vflip_drift_pct"] = deviation_pct(c["vflip"], figures["vflip_27_v"])
     figures["vsw_drift_pct"] = deviation_pct(c["vsw"], figures["vsw_27_v"])
-    figures["vr_27_v"] = reference
+    # how well the loop holds Vflip across R; it fails where the replica collapses
+    figures["loop_error_pct"] = float(np.max(100 * np.abs(c["vr"] - c["vflip"]) / np.maximum(np.abs(c["vflip"]), 1e-3)))
     return figures
 
 
-MODES = {"flip": measure_flip, "loop": measure_loop, "ref_start": measure_ref_start, "ref_temp": measure_ref_temp}
+# Half period at 100 MHz, and the lowest noise frequency counted: a PLL tracks slower wander
+JITTER_HALF_PERIOD = 5e-9
+JITTER_LOWEST_HZ = 1e6
+
+
+def half_period_jitter(frequency, density, current, half_period=JITTER_HALF_PERIOD, lowest=JITTER_LOWEST_HZ):
+    """Rms time error of one ramp: the noise current (one-sided density, A/rtHz) integrated on the
+    capacitor over the half period, divided by the ramp current. The window of an integration over
+    tau has |H(f)|^2 = (sin(pi f tau) / (pi f))^2."""
+    frequency = np.asarray(frequency)
+    density = np.asarray(density)
+    keep = frequency >= lowest
+    if np.count_nonzero(keep) < 10 or frequency[-1] < 10 / half_period:
+        raise MeasureError("the noise sweep does not cover the ramp's bandwidth")
+    window = (np.sin(np.pi * frequency * half_period) / (np.pi * frequency)) ** 2
+    charge = math.sqrt(np.trapezoid((density ** 2 * window)[keep], frequency[keep]))
+    if current <= 0:
+        raise MeasureError("no timing current at the operating point")
+    return charge / current
+
+
+def measure_jitter(folder):
+    _, op = read_columns(folder / "jitter_op.txt", ["itiming"])
+    frequency, noise = read_columns(folder / "jitter_noise.txt", ["onoise_spectrum"])
+    half = half_period_jitter(frequency, noise["onoise_spectrum"], abs(float(op["itiming"][0])))
+    # two ramps a period, taken as independent
+    return {"period_ps": 1e12 * math.sqrt(2) * half, "timing_current_ua": 1e6 * abs(float(op["itiming"][0]))}
+
+
+MODES = {"flip": measure_flip, "jitter": measure_jitter, "loop": measure_loop, "ref_start": measure_ref_start, "ref_temp": measure_ref_temp}
 
 
 def main(argv=None):

@@ -8,19 +8,21 @@
 xsteer_a xa vtune_p tail_ap vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 xdump_a vdd vtune_n tail_an vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 
-* half tails, 7 fingers of the 4/0.5 reference device, 70 uA at mid trim
-xtail_ap tail_ap vbt vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.5 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
-xtail_an tail_an vbt vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.5 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
+* half tails, 10 fingers of the 4/0.5 reference device, 100 uA at mid trim
+* The tail is 1.43 times the core's timing current, because the clamp lets Vflip
+* grow with the current and the frequency follows only about I^0.55.
+xtail_ap tail_ap vbt vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
+xtail_an tail_an vbt vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 
-* about 3.8 kohm, steers 0.72 of the tail at 0.3 V differential
-xdegen_a tail_ap tail_an vss sky130_fd_pr__res_high_po w=1.41 l=15.5
+* about 2.2 kohm, steers about 0.78 of the tail at 0.3 V differential
+xdegen_a tail_ap tail_an vss sky130_fd_pr__res_high_po w=1.41 l=8.5
 
 * pair B, sinks from xb
 xsteer_b xb vtune_p tail_bp vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 xdump_b vdd vtune_n tail_bn vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-xtail_bp tail_bp vbt vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.5 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
-xtail_bn tail_bn vbt vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.5 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
-xdegen_b tail_bp tail_bn vss sky130_fd_pr__res_high_po w=1.41 l=15.5
+xtail_bp tail_bp vbt vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
+xtail_bn tail_bn vbt vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
+xdegen_b tail_bp tail_bn vss sky130_fd_pr__res_high_po w=1.41 l=8.5
 
 * wire load estimate
 cwire_ap tail_ap vss 3f

@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reviewers who had only the
+specification and the plan. They worked cases through it by hand and reported
+the faults they could show. The table keeps each case, how serious it is, what
+was done about it and which bench or row covers it. Rows are in
+``signoff/hogback.toml`` (own rows) or in the locked limits. Whether a row is met
+today is in the README's results table and in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 40 20
+
+   * - Case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1. The period law counted the pair's turn-on step once, so tt ran at
+       123 to 180 MHz and drifted +9 to +25%.
+     - serious
+     - The reference copies the whole flip: replica clamp and load, an on
+       device at the pair's 2I density and a switching device at its trip
+       density. The loop forces their source difference across R.
+     - ``core_flip`` (flip_tracks_reference), centre_frequency, drift,
+       model_agreement
+   * - R2. A level shifter that sinks current from the drain lowered the off
+       level and shrank the swing; a weak one lagged by 0.5 to 3 ns.
+     - serious
+     - The shifter is a source follower, so the drain only drives a gate. Its
+       bias current sets the gate lag.
+     - ``core_flip`` (drain_swing, drain_off_level, clamp_gate_settling)
+   * - R3. With the clamp carrying the balance current the balanced state was
+       stable (loop gain 0.95).
+     - serious
+     - Wide lvt pair in weak inversion, clamp in moderate inversion; balanced
+       gain measured by small-signal analysis at the balanced operating point.
+     - ``core_balance`` (balanced_gain) at codes 0, 8, 15 and tuning -0.3, 0,
+       +0.3 V
+   * - R4. Tuning reached only about +/-22%.
+     - serious
+     - Tail larger than the fixed source current (It = 1.43 Ic, I0 = 0.29 Ic),
+       steered fraction about 0.72 at +/-0.3 V.
+     - tune_up, tune_down, ``tune_block`` (tune_block_up, tune_block_down)
+   * - R5. The single tuning tail had no headroom at the slow corner.
+     - serious
+     - lvt steering pairs with a half tail under each source and the
+       degeneration resistor between them; vtune common mode fixed at 0.85 to
+       1.05 V.
+     - ``tune_block`` (tune_tail_headroom, tune_pair_headroom), supply_change
+   * - R6. A linear trim could not give both range and step.
+     - serious
+     - Two cascaded binary-weighted stages, weight (26 + n)(1 + 0.155 trim2 +
+       0.385 trim3), searched by bisection.
+     - trim_reach
+   * - R7. No R-C oscillator holds 80 to 120 MHz at both R-C corners.
+     - serious, no fix
+     - tt is centred near 100 MHz. The row stays binding and attempts are
+       recorded in the design notes.
+     - centre_frequency
+   * - R8. No resistor mix cancels the drift.
+     - moderate
+     - The on device runs at 3/4 of the pair's density so that Vflip of the
+       replica grows faster than the core's, which offsets part of R's
+       coefficient.
+     - ``ref_temp`` (replica_swing), drift
+   * - R9. The CI time rested on a guess.
+     - moderate
+     - Fixed windows and maximum steps, one tuning staircase for the tune
+       rows, bisection for trim. The README records the measured time.
+     - README
+   * - R10. The hold switch drew running current while disabled.
+     - moderate
+     - The hold pfet ties one timing node to vdd while every bias line is at
+       its off rail, so there is no dc path.
+     - ``en_low`` (disabled_clk_p, disabled_clk_n, disabled_current),
+       ``startup`` (restart_after_pulse)
+   * - R11. The core had no enable input.
+     - moderate
+     - The core and the buffer receive en; the reference makes en_b for its
+       own pull-downs.
+     - ``en_low``
+   * - R12. Duty under mismatch is worst at the fast corner.
+     - moderate
+     - The mismatch row runs at all three corners.
+     - duty_mismatch
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 40 20
+
+   * - Case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1. No bench catches a core that stays in its balanced state when vdd
+       rises with en high.
+     - serious
+     - A whole-oscillator start with en tied to a slowly ramped vdd, and the
+       balanced gain at the trim and tuning extremes.
+     - ``ramp_start`` (ramp_start), ``core_balance`` (balanced_gain)
+   * - 2. Trim acts outside the replica loop, so the end codes cannot reach
+       100 MHz.
+     - serious
+     - The replica clamp branch and the switching device are biased from the
+       trimmed lines; only R and the on device carry the master current.
+     - trim_reach
+   * - 3. The vtune common-mode limits were never simulated and the headroom
+       ignored the differential input.
+     - serious
+     - The tuning staircase also runs at 0.85 and 1.05 V common mode, and the
+       block bench sweeps the common mode with +/-0.15 V on each input.
+     - ``tune_cm085``, ``tune_cm105``, ``tune_block``

@@ -1,0 +1,227 @@
+import math
+
+import numpy as np
+import pytest
+
+import coremeas
+
+STEP = 5e-12
+
+
+def write(path, columns, first="time"):
+    """columns holds the sweep variable first, as wrdata writes it with wr_singlescale."""
+    names = [first, *list(columns)[1:]]
+    table = np.column_stack(list(columns.values()))
+    rows = [" ".join(f"{name:<18}" for name in names)]
+    rows += [" ".join(f"{value: .10e}" for value in row) for row in table]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def core_waves(period=10e-9, flip=0.2, reference=0.2, swing=0.35, off_drop=0.002, settle=100e-12, vdd=1.8,
+               stop=200e-9):
+    """A core at its steady state: the capacitor ramps between -flip and +flip, the drains switch at
+    each flip, and the clamp gate of side a reaches its level an exact time after its drain falls."""
+    time = np.arange(0, stop, STEP)
+    half = period / 2
+    phase = np.mod(time, period)
+    a_on = phase < half
+    within = np.where(a_on, phase, phase - half)
+    ramp = flip - 2 * flip * within / half
+    vx = np.where(a_on, -ramp, ramp)
+    edge = 20e-12
+    fall = np.clip(within / edge, 0, 1)
+    on_level = vdd - swing
+    off_level = vdd - off_drop
+    outp = np.where(a_on, off_level - (off_level - on_level) * fall, on_level + (off_level - on_level) * fall)
+    outn = 2 * vdd - swing - off_drop - outp
+    gate_on, gate_off = 0.4, 0.7
+    # the gate lags the drain crossing (at edge/2) by settle, then sits within 1 mV
+    gate = np.where(a_on, np.where(within < edge / 2 + settle, gate_off, gate_on + 0.001), gate_off)
+    xa = 1.0 + vx / 2
+    xb = 1.0 - vx / 2
+    return time, {
+        "v(xvco.xa)": xa, "v(xvco.xb)": xb, "v(xvco.outp)": outp, "v(xvco.outn)": outn,
+        "v(xvco.xcore.ga)": gate, "v(xvco.xref.s1)": np.full_like(time, 1.1),
+        "v(xvco.xref.s2)": np.full_like(time, 1.1 - reference), "v(vdd)": np.full_like(time, vdd),
+    }
+
+
+def test_flip_levels_and_settling_of_a_known_core(tmp_path):
+    time, columns = core_waves(flip=0.2, reference=0.19, swing=0.35, off_drop=0.002, settle=150e-12)
+    write(tmp_path / "core_flip.txt", {"time": time, **columns})
+    figures = coremeas.measure_flip(tmp_path)
+    assert figures["flip_v"] == pytest.approx(0.2, rel=0.01)
+    assert figures["ref_vflip_v"] == pytest.approx(0.19, rel=1e-6)
+    assert figures["flip_error_pct"] == pytest.approx(100 * (0.2 - 0.19) / 0.19, abs=0.6)
+    assert figures["swing_v"] == pytest.approx(0.35, abs=0.002)
+    assert figures["off_drop_mv"] == pytest.approx(2.0, abs=0.5)
+    assert figures["gate_settle_ps"] == pytest.approx(150, abs=10)
+
+
+def test_flip_error_has_the_sign_of_the_difference(tmp_path):
+    time, columns = core_waves(flip=0.18, reference=0.2)
+    write(tmp_path / "core_flip.txt", {"time": time, **columns})
+    assert coremeas.measure_flip(tmp_path)["flip_error_pct"] == pytest.approx(-10, abs=0.6)
+
+
+def test_settling_is_the_longest_edge(tmp_path):
+    time, columns = core_waves(settle=100e-12)
+    slow = core_waves(settle=400e-12)[1]["v(xvco.xcore.ga)"]
+    gate = columns["v(xvco.xcore.ga)"].copy()
+    late = time > 100e-9
+    gate[late] = slow[late]
+    columns["v(xvco.xcore.ga)"] = gate
+    write(tmp_path / "core_flip.txt", {"time": time, **columns})
+    assert coremeas.measure_flip(tmp_path)["gate_settle_ps"] == pytest.approx(400, abs=10)
+
+
+def test_a_core_that_does_not_switch_fails(tmp_path):
+    time, columns = core_waves()
+    columns["v(xvco.outp)"] = np.full_like(time, 1.5)
+    columns["v(xvco.outn)"] = np.full_like(time, 1.8)
+    write(tmp_path / "core_flip.txt", {"time": time, **columns})
+    with pytest.raises(coremeas.MeasureError):
+        coremeas.measure_flip(tmp_path)
+
+
+def second_order_step(time, step_time, margin_degrees, final=1e-3, natural=2 * math.pi * 30e6):
+    """Closed-loop step of a two-pole loop whose phase margin is given: find its damping first."""
+    low, high = 0.01, 2.0
+    for _ in range(60):
+        damping = (low + high) / 2
+        margin = math.degrees(math.atan(2 * damping / math.sqrt(math.sqrt(1 + 4 * damping ** 4) - 2 * damping ** 2)))
+        low, high = (damping, high) if margin < margin_degrees else (low, damping)
+    t = np.clip(time - step_time, 0, None)
+    if damping < 1:
+        damped = natural * math.sqrt(1 - damping ** 2)
+        shape = 1 - np.exp(-damping * natural * t) * (np.cos(damped * t) + damping / math.sqrt(1 - damping ** 2) * np.sin(damped * t))
+    else:
+        shape = 1 - np.exp(-natural * t) * (1 + natural * t)
+    return final * shape
+
+
+@pytest.mark.parametrize("margin", [45.0, 60.0, 70.0])
+def test_phase_margin_from_a_known_step(margin):
+    time = np.arange(0, 400e-9, 20e-12)
+    response = second_order_step(time, 100e-9, margin)
+    measured, _ = coremeas.phase_margin(time, response, 100e-9)
+    assert measured == pytest.approx(margin, abs=1.5)
+
+
+def test_phase_margin_ignores_the_sign_of_the_step():
+    time = np.arange(0, 400e-9, 20e-12)
+    response = -second_order_step(time, 100e-9, 50.0)
+    measured, _ = coremeas.phase_margin(time, response, 100e-9)
+    assert measured == pytest.approx(50.0, abs=1.5)
+
+
+def test_loop_reads_both_runs(tmp_path):
+    time = np.arange(500e-9, 900e-9, 20e-12)
+    base = 0.7 + 1e-4 * np.sin(2 * math.pi * 100e6 * time)
+    step = base + second_order_step(time, 621e-9, 55.0)
+    write(tmp_path / "ref_loop.txt", {"time": time, "vg_base": base, "vg_step": step})
+    (tmp_path / "step_time.txt").write_text("621e-9\n")
+    assert coremeas.measure_loop(tmp_path)["phase_margin_deg"] == pytest.approx(55.0, abs=1.5)
+
+
+def test_loop_without_a_step_fails(tmp_path):
+    time = np.arange(500e-9, 900e-9, 20e-12)
+    base = np.full_like(time, 0.7)
+    write(tmp_path / "ref_loop.txt", {"time": time, "vg_base": base, "vg_step": base})
+    (tmp_path / "step_time.txt").write_text("621e-9\n")
+    with pytest.raises(coremeas.MeasureError):
+        coremeas.measure_loop(tmp_path)
+
+
+def start_waves(path, enable_final=0.2, late=0.0, ramp_final=0.2):
+    time = np.arange(0, 3e-6 + 0.5e-9, 1e-9)
+    value = np.where(time < 50e-9, 0.0, enable_final * (1 - np.exp(-(time - 50e-9) / 30e-9)))
+    value = np.where((time > 1.5e-6) & (time < 1.52e-6), 0.0, value)
+    after = time >= 1.52e-6
+    value[after] = enable_final * (1 - np.exp(-(time[after] - 1.52e-6) / 30e-9))
+    value = value + np.where((time > 300e-9) & (time < 400e-9), late, 0.0)
+    write(path / "ref_start_enable.txt", {"time": time, "imaster": value, "v(vdd)": np.full_like(time, 1.8)})
+    ramp_time = np.arange(0, 12e-6 + 1e-9, 2e-9)
+    ramp = np.where(ramp_time < 10e-6, ramp_final * ramp_time / 10e-6, ramp_final)
+    write(path / "ref_start_ramp.txt", {"time": ramp_time, "imaster": ramp, "v(vdd)": 1.8 * np.minimum(ramp_time / 10e-6, 1)})
+
+
+def test_reference_that_settles_starts(tmp_path):
+    start_waves(tmp_path)
+    figures = coremeas.measure_ref_start(tmp_path)
+    assert figures["starts"] == 1
+    assert figures["enable_error_pct"] < 0.1
+
+
+@pytest.mark.parametrize("late, ramp_final, starts", [(0.01, 0.2, 0), (0.0, 0.1, 0), (0.0, 0.2, 1)])
+def test_reference_late_or_stuck_does_not_start(tmp_path, late, ramp_final, starts):
+    start_waves(tmp_path, late=late, ramp_final=ramp_final)
+    assert coremeas.measure_ref_start(tmp_path)["starts"] == starts
+
+
+def test_reference_that_never_starts_fails(tmp_path):
+    start_waves(tmp_path, enable_final=0.0)
+    with pytest.raises(coremeas.MeasureError):
+        coremeas.measure_ref_start(tmp_path)
+
+
+@pytest.mark.parametrize("cold, hot, worst", [(0.96, 1.05, 5.0), (0.95, 1.1, 10.0), (0.8, 1.05, -20.0)])
+def test_reference_drift_is_the_largest_signed_deviation(tmp_path, cold, hot, worst):
+    temperature = np.arange(-40, 126, 1.0)
+    shape = np.interp(temperature, [-40, 27, 125], [cold, 1.0, hot])
+    vflip = 0.2 * shape
+    write(tmp_path / "ref_temp.txt", {"temp": temperature, "vflip": vflip, "vr": vflip, "vsw": 0.35 * np.ones_like(temperature)},
+          first="temp-sweep")
+    figures = coremeas.measure_ref_temp(tmp_path)
+    assert figures["vflip_27_v"] == pytest.approx(0.2, rel=1e-3)
+    assert figures["vflip_drift_pct"] == pytest.approx(worst, abs=0.01)
+    assert figures["loop_error_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_short_temperature_sweep_fails(tmp_path):
+    temperature = np.arange(0, 126, 5.0)
+    ones = np.ones_like(temperature)
+    write(tmp_path / "ref_temp.txt", {"temp": temperature, "vflip": ones, "vr": ones, "vsw": ones}, first="temp-sweep")
+    with pytest.raises(coremeas.MeasureError):
+        coremeas.measure_ref_temp(tmp_path)
+
+
+@pytest.mark.parametrize("content", ["", "time v(a)\n", "time vg_base vg_step\n1e-9 0.7\n", "time vg_base vg_step\n1e-9 0.7 x\n"])
+def test_garbled_files_fail_with_no_figure(tmp_path, capsys, content):
+    (tmp_path / "ref_loop.txt").write_text(content)
+    (tmp_path / "step_time.txt").write_text("621e-9\n")
+    assert coremeas.main(["loop", "--folder", str(tmp_path)]) == 1
+    assert "=" not in capsys.readouterr().out
+
+
+def test_missing_file_fails(tmp_path, capsys):
+    assert coremeas.main(["flip", "--folder", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_white_noise_jitter_matches_the_random_walk():
+    frequency = np.logspace(3, 12, 4000)
+    density = np.full_like(frequency, 4e-12)
+    current = 140e-6
+    expected = math.sqrt(4e-12 ** 2 * 5e-9 / 2) / current
+    assert coremeas.half_period_jitter(frequency, density, current) == pytest.approx(expected, rel=0.01)
+    assert coremeas.half_period_jitter(frequency, 2 * density, current) == pytest.approx(2 * expected, rel=0.01)
+    assert coremeas.half_period_jitter(frequency, density, 2 * current) == pytest.approx(expected / 2, rel=0.01)
+
+
+def test_jitter_from_files(tmp_path):
+    frequency = np.logspace(3, 11, 161)
+    write(tmp_path / "jitter_noise.txt", {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, 4e-12)}, first="frequency")
+    write(tmp_path / "jitter_op.txt", {"vdd": np.array([1.8]), "itiming": np.array([-140e-6]), "ib": np.array([7e-6])}, first="vdd")
+    expected = math.sqrt(2) * math.sqrt(4e-12 ** 2 * 5e-9 / 2) / 140e-6 * 1e12
+    figures = coremeas.measure_jitter(tmp_path)
+    assert figures["period_ps"] == pytest.approx(expected, rel=0.02)
+    assert figures["timing_current_ua"] == pytest.approx(140, rel=1e-6)
+
+
+def test_jitter_sweep_too_short_fails(tmp_path):
+    frequency = np.logspace(3, 8, 101)
+    write(tmp_path / "jitter_noise.txt", {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, 4e-12)}, first="frequency")
+    write(tmp_path / "jitter_op.txt", {"vdd": np.array([1.8]), "itiming": np.array([140e-6])}, first="vdd")
+    with pytest.raises(coremeas.MeasureError):
+        coremeas.measure_jitter(tmp_path)

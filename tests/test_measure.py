@@ -1,0 +1,248 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import measure
+import waves
+
+SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "measure.py"
+CASES = Path(__file__).resolve().parent / "cases" / "measure"
+
+
+def run(bench, folder):
+    """Exit code, figures and error text of the measurement script on a run folder."""
+    done = subprocess.run([sys.executable, str(SCRIPT), bench, "--dir", str(folder)], capture_output=True, text=True)
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return done.returncode, figures, done.stderr
+
+
+def vco_run(folder, **options):
+    waves.clocks(folder / "vco.txt", 500e-9, 800e-9, **options)
+    waves.windows(folder, [("run", "vco.txt", "540n", "800n")])
+    return run("vco", folder)
+
+
+def frequency_runs(folder, frequencies, prefix, supply=1.8):
+    entries = []
+    for name, frequency in frequencies.items():
+        volts = supply[name] if isinstance(supply, dict) else supply
+        waves.clocks(folder / f"{name}.txt", 0, 200e-9, period=1 / frequency, vdd=volts)
+        entries.append((f"{prefix}_{name}", f"{name}.txt", "20n", "200n"))
+    waves.windows(folder, entries)
+
+
+# Known answers
+
+def test_frequency_duty_and_current_of_a_known_clock(tmp_path):
+    def current(time):
+        return -(1.2e-3 + 0.3e-3 * np.sin(2 * np.pi * time / 10e-9))
+
+    code, figures, _ = vco_run(tmp_path, duty_p=0.40, duty_n=0.60, current=current)
+    assert code == 0
+    assert figures["f_mhz"] == pytest.approx(100.0, rel=1e-6)
+    assert figures["duty_p_pct"] == pytest.approx(40.0, abs=0.01)
+    assert figures["duty_n_pct"] == pytest.approx(60.0, abs=0.01)
+    assert figures["idd_ma"] == pytest.approx(1.2, rel=1e-3)
+    assert figures["function"] == 1
+
+
+def test_frequency_of_a_slower_clock(tmp_path):
+    code, figures, _ = vco_run(tmp_path, period=12.5e-9, current=lambda time: np.full_like(time, -2e-3))
+    assert code == 0
+    assert figures["f_mhz"] == pytest.approx(80.0, rel=1e-6)
+    assert figures["duty_pct"] == pytest.approx(50.0, abs=0.01)
+
+
+@pytest.mark.parametrize("duty_p, duty_n, worst", [(0.46, 0.51, 46.0), (0.51, 0.46, 46.0), (0.49, 0.54, 54.0)])
+def test_duty_is_the_clock_farthest_from_half(tmp_path, duty_p, duty_n, worst):
+    code, figures, _ = vco_run(tmp_path, duty_p=duty_p, duty_n=duty_n, current=lambda time: np.full_like(time, -1e-3))
+    assert code == 0
+    assert figures["duty_pct"] == pytest.approx(worst, abs=0.01)
+
+
+def test_clocks_in_phase_are_not_complementary(tmp_path):
+    time = waves.timeline(500e-9, 800e-9)
+    code, figures, _ = vco_run(tmp_path, clk_n=waves.clock(time, 10e-9, 0.5, 1.8), current=lambda time: np.full_like(time, -1e-3))
+    assert figures["function"] == 0
+
+
+def test_clock_short_of_the_rails_does_not_function(tmp_path):
+    time = waves.timeline(500e-9, 800e-9)
+    weak = waves.clock(time, 10e-9, 0.5, 1.8, delay=5e-9, low=0.3, high=1.5)
+    code, figures, _ = vco_run(tmp_path, clk_n=weak, current=lambda time: np.full_like(time, -1e-3))
+    assert figures["function"] == 0
+
+
+def test_stopped_clock_gives_no_duty(tmp_path):
+    time = waves.timeline(500e-9, 800e-9)
+    code, figures, error = vco_run(tmp_path, clk_n=np.full_like(time, 1.8), current=lambda time: np.full_like(time, -1e-3))
+    assert code != 0
+    assert figures["function"] == 0
+    assert "duty_n_pct" not in figures and "duty_pct" not in figures
+    assert "clk_n" in error
+
+
+def test_supply_change_has_the_sign_of_the_rise(tmp_path):
+    frequency_runs(tmp_path, {"162": 100e6, "198": 101e6}, "vdd", supply={"162": 1.62, "198": 1.98})
+    code, figures, _ = run("supply", tmp_path)
+    assert code == 0
+    assert figures["change_pct"] == pytest.approx(1.0, abs=1e-4)
+
+
+def test_supply_run_at_the_wrong_voltage_fails(tmp_path):
+    frequency_runs(tmp_path, {"162": 100e6, "198": 101e6}, "vdd", supply=1.8)
+    code, figures, error = run("supply", tmp_path)
+    assert code != 0 and not figures
+    assert "1.62" in error
+
+
+@pytest.mark.parametrize("frequencies, drift", [
+    ({"m40": 96e6, "0": 99e6, "27": 100e6, "85": 101e6, "125": 102e6}, -4.0),
+    ({"m40": 99e6, "0": 99.5e6, "27": 100e6, "85": 103e6, "125": 105e6}, 5.0),
+])
+def test_drift_is_the_largest_signed_deviation(tmp_path, frequencies, drift):
+    frequency_runs(tmp_path, frequencies, "temp")
+    code, figures, _ = run("drift", tmp_path)
+    assert code == 0
+    assert figures["drift_pct"] == pytest.approx(drift, abs=1e-3)
+    assert figures["f_m40_mhz"] == pytest.approx(frequencies["m40"] / 1e6, rel=1e-6)
+
+
+def test_drift_without_a_temperature_fails(tmp_path):
+    frequency_runs(tmp_path, {"m40": 96e6, "0": 99e6, "27": 100e6, "85": 101e6}, "temp")
+    code, figures, error = run("drift", tmp_path)
+    assert code != 0 and "drift_pct" not in figures
+    assert "temp_125" in error
+
+
+@pytest.mark.parametrize("steps, monotonic", [
+    ([70e6, 80e6, 90e6, 100e6, 110e6, 120e6, 130e6], 1),
+    ([70e6, 80e6, 90e6, 100e6, 99e6, 120e6, 130e6], 0),
+    ([70e6, 80e6, 90e6, 100e6, 100e6, 120e6, 130e6], 0),
+])
+def test_tuning_range_and_monotonic(tmp_path, steps, monotonic):
+    frequency_runs(tmp_path, dict(zip(measure.TUNE_STEPS, steps)), "step")
+    code, figures, _ = run("tune", tmp_path)
+    assert code == 0
+    assert figures["up_pct"] == pytest.approx(30.0, abs=1e-3)
+    assert figures["down_pct"] == pytest.approx(-30.0, abs=1e-3)
+    assert figures["monotonic"] == monotonic
+
+
+def test_startup_error_is_a_magnitude(tmp_path):
+    frequency_runs(tmp_path, {"early": 99.5e6, "settled": 100e6, "early_again": 100.8e6, "settled_again": 100e6}, "enable")
+    code, figures, _ = run("startup", tmp_path)
+    assert code == 0
+    assert figures["error_pct"] == pytest.approx(0.5, abs=1e-4)
+    assert figures["repulse_error_pct"] == pytest.approx(0.8, abs=1e-4)
+
+
+def test_startup_not_running_at_1_us_fails(tmp_path):
+    frequency_runs(tmp_path, {"settled": 100e6, "early_again": 100e6, "settled_again": 100e6}, "enable")
+    time = waves.timeline(0, 200e-9)
+    waves.write(tmp_path / "early.txt", {"v(clk_p)": np.zeros_like(time), "v(vdd)": np.full_like(time, 1.8)}, time)
+    with open(tmp_path / "windows.txt", "a") as file:
+        file.write("enable_early early.txt 20n 200n\n")
+    code, figures, _ = run("startup", tmp_path)
+    assert code != 0 and "error_pct" not in figures
+    assert figures["repulse_error_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("early, starts", [(100.5e6, 1), (102e6, 0)])
+def test_ramp_start_compares_with_the_settled_clock(tmp_path, early, starts):
+    for name, frequency in (("early", early), ("settled", 100e6)):
+        waves.clocks(tmp_path / f"{name}.txt", 0, 200e-9, period=1 / frequency)
+    waves.windows(tmp_path, [("ramp_early", "early.txt", "20n", "200n"), ("ramp_settled", "settled.txt", "20n", "200n")])
+    code, figures, _ = run("ramp_start", tmp_path)
+    assert code == 0
+    assert figures["starts"] == starts
+    assert figures["f_mhz"] == pytest.approx(100.0, rel=1e-6)
+
+
+def test_en_low_levels_and_current(tmp_path):
+    time = waves.timeline(150e-9, 300e-9)
+    columns = {"v(clk_p)": np.full_like(time, 0.01), "v(clk_n)": np.full_like(time, 1.79), "v(vdd)": np.full_like(time, 1.8),
+               "i(vsupply)": np.full_like(time, -0.5e-6)}
+    waves.write(tmp_path / "en_low.txt", columns, time)
+    waves.windows(tmp_path, [("held", "en_low.txt", "200n", "300n")])
+    code, figures, _ = run("en_low", tmp_path)
+    assert code == 0
+    assert figures["clk_p_v"] == pytest.approx(0.01, abs=1e-6)
+    assert figures["clk_n_v"] == pytest.approx(1.79, abs=1e-6)
+    assert figures["idd_ua"] == pytest.approx(0.5, rel=1e-6)
+
+
+# Pieces
+
+def test_crossings_interpolate_and_ignore_a_glitch():
+    time = np.array([0, 1, 2, 3, 4, 5, 6, 7], dtype=float)
+    values = np.array([0, 0.8, 1.0, 0.8, 1.8, 1.8, 0.0, 0.0])
+    rising, falling = measure.crossings(time, values, 0.9, 0.18)
+    assert rising == pytest.approx([3.1])
+    assert falling == pytest.approx([5.5])
+
+
+def test_spice_numbers():
+    assert measure.spice_number("540n") == pytest.approx(540e-9)
+    assert measure.spice_number("1.5u") == pytest.approx(1.5e-6)
+    assert measure.spice_number("2") == 2.0
+    assert measure.spice_number("10meg") == pytest.approx(10e6)
+    with pytest.raises(measure.MeasureError):
+        measure.spice_number("soon")
+
+
+@pytest.mark.parametrize("slope, code", [(3.0, 7), (3.2, 6)])
+def test_bisection_finds_the_nearest_code(slope, code):
+    below = int(20.0 / slope)
+    calls = []
+
+    def evaluate(number):
+        calls.append(number)
+        return 80.0 + slope * number
+
+    best, value, found = measure.bisect_codes(evaluate, 100.0)
+    assert best == code
+    assert value == pytest.approx(80.0 + slope * code)
+    assert {below, below + 1} <= set(found) and len(calls) <= measure.TRIM_STEPS
+
+
+@pytest.mark.parametrize("offset, code", [(50.0, 15), (101.0, 0)])
+def test_bisection_at_the_ends_of_the_range(offset, code):
+    best, _, _ = measure.bisect_codes(lambda number: offset + number, 100.0)
+    assert best == code
+
+
+def test_bisection_stops_after_its_count():
+    with pytest.raises(measure.MeasureError):
+        measure.bisect_codes(lambda number: 80.0 + 3.0 * number, 100.0, steps=2)
+
+
+def test_trim_without_the_signoff_environment_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    code, figures, error = run("trim", tmp_path)
+    assert code != 0 and not figures
+    assert "SIGNOFF_HEADER" in error
+
+
+# Bad inputs
+
+@pytest.mark.parametrize("case", ["truncated", "garbled", "empty", "no_windows", "missing_data", "short", "bad_window"])
+def test_bad_input_fails_with_no_figure(tmp_path, case):
+    folder = tmp_path / case
+    shutil.copytree(CASES / case, folder)
+    code, figures, error = run("vco", folder)
+    assert code != 0
+    assert not figures
+    assert error
+
+
+def test_missing_run_folder_fails(tmp_path):
+    code, figures, _ = run("vco", tmp_path / "absent")
+    assert code != 0 and not figures
