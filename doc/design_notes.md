@@ -1,0 +1,49 @@
+# Design notes
+
+Failures met while designing the blocks, each with its cause and the fix. Figures are from ngspice on the schematic, at tt (1.8 V, 27 °C) unless a corner is named.
+
+## Core
+
+**Core ran at 223 MHz with a 95 mV flip.** The first level shifter was a regular nfet follower at L = 0.5 with a drop of about 1.15 V, so the clamp gate sat low enough for the clamp to conduct from zero swing and behave as a resistor. Fix: an lvt follower with its body tied to its source, a wider clamp (48/0.25), and Cx of about 1.9 pF.
+
+**Clamp stiffness against balanced gain.** A pfet clamp at 280 µA runs in moderate to strong inversion, so the swing grows by about 0.13 V per unit of ln(I) and Vflip follows the current with an exponent near 0.45. A stiffer, wider clamp lowers the balanced loop gain and loads the follower. We kept the clamp at 48/0.25 and gave the tuning stage more current instead (see Tuning). Larger clamps with a bootstrap capacitor or a cross-coupled pfet pair were tried in scratch runs: the cross pair raised the balanced gain to about 4.5 but did not stiffen the swing.
+
+**Clamp level over temperature.** The clamp's |Vt| falls faster with temperature than the lvt follower's Vgs, so the swing goes from 0.45 V (slow, cold) to about 0.25 V at 125 °C and lower at fast. At fast and hot the flip voltage falls below 0.1 V and the reference collapses. This is open; it fails the drift, fast-corner and balanced-gain rows.
+
+**A loop that held the replica swing at 1.75 Vflip ran away.** Vflip is itself the swing less the pair's step, so the target moved faster than the swing. Any such loop needs a target that depends on neither the swing nor the master current. Removed.
+
+## Reference
+
+**Reference held at 16 to 20% of its current.** Below the clamp's knee the replica swing grows linearly with the current, so the loop has a second stable state. A start-up leg that let go once vg passed a threshold released inside that state. Fix: a comparator between a copy of the master current and a resistor's current keeps an injector on until the master passes about half its value.
+
+**Start-up injector half on at fast.** The comparator node sat midway and the nfet injector could not overrule the loop amplifier. Fix: an inverter after the comparator and a pfet injector.
+
+**Frequency rose 13.8% from 1.62 to 1.98 V.** A pfet_01v8 diode needs 1.2 to 1.46 V at these currents, so at 1.62 V the mirrors ran in triode, and three mirror transitions each added channel-length modulation. Fix: lvt pfet mirrors, the first trim stage as nfet legs on the master's own gate (their drains follow vdd like the master's), one pfet stage per bias line at L = 6. Now 1.96% at tt.
+
+**Trim not monotonic between codes 11 and 12.** With weights (26 + n)(1 + 0.155 trim2 + 0.385 trim3), code 11 (29 × 1.385) was above code 12 (26 × 1.54). Fix: trim3 weight 0.334, which keeps every step positive for a range of 1.66.
+
+**Reference 1.5 to 4% short of its current 300 ns after enable.** The long pfet mirrors slowed the positive-feedback path, and the start-up comparator read the slow vbn line, so the injector overshot to 4.6 times the final current. Fix: comparator on a copy of the master, mirrors at L = 6 rather than 8.
+
+## Tuning
+
+**Tuning reached +17 / −20%.** The clamp lets Vflip grow with the current, so a ±36% change of current gave about ±18% of frequency. Fix: tail current 1.43 times the centre timing current (100 µA half tails), fixed sources 40 µA, degeneration 2.2 kΩ. Now +26 / −32% at tt.
+
+**Steered fraction too small at first (0.656).** Fix: L = 1 steering devices (lower Vt than L = 0.5 in this kit) and a smaller degeneration resistor.
+
+**Steered fraction falls with the trim code.** The steered current is set by (0.3 V − ΔVgs)/R and does not grow with the tail, so at code 15 the fraction is about 0.6. Open.
+
+**Timing-node headroom at 1.62 V.** The vtune common mode is fixed while the timing node's low point follows vdd, so at 1.62 V the steering device keeps only tens of millivolts. Open (second review, case 3).
+
+## Buffer
+
+- Regular-Vt followers starved the amplifier at slow (62% duty, 3 ns delay). Fix: lvt followers.
+- The amplifier's rising edge was slower at every corner (48.4% duty at slow). Fix: pfets 2.7 times the nfets and an nfet-heavy first inverter.
+- A header switch in one amplifier and a footer in the other moved the two clocks' duty apart by 0.5%. Fix: both switches in both amplifiers.
+- nfet_01v8 w=4 l=1 nf=2 and nfet_01v8_lvt w=4 l=0.15 nf=2 (at fast) abort with a negative model parameter. Fix: single-finger devices.
+
+## Benches
+
+- signoff runs ngspice with `ngbehavior=hsa`; a plain run without it gave 7% more tail current. Scratch runs use the same settings.
+- The crossing detector did not take its initial state from the first sample and could lose the first edge. Fixed, with a test.
+- The make target first wanted the verdict line to be exactly `SIGNOFF PASS`; the real line carries more text. It now checks the start of the line.
+- The jitter estimate is dominated by the reference's bias-line noise (31 ps against the 5 ps stretch row). Open; filtering the bias lines at the core is the planned fix.
