@@ -24,8 +24,8 @@ xss s2 vbc sy vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 nf=1 ad=0.2175 as=0.2175 
 xsb sy vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * Vflip across R sets the master current
-xrm1 s1 nm vss sky130_fd_pr__res_high_po w=1 l=6.85
-xrm2 nm nr vss sky130_fd_pr__res_high_po w=1 l=6.85
+xrm1 s1 nm vss sky130_fd_pr__res_high_po w=1 l=6.65
+xrm2 nm nr vss sky130_fd_pr__res_high_po w=1 l=6.65
 xset nr vg vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * loop amplifier: lvt pmos inputs, because s2 sits near 0.5 V when slow and cold
@@ -65,32 +65,42 @@ xit2b trim2_b trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 a
 xit3a trim3_b trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xit3b trim3_b trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-xln0 vbn p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.375 l=6 nf=1 ad=3.589 as=3.589 pd=25.33 ps=25.33
-xln1 vbn p1 hn1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.92 l=6 nf=1 ad=0.5568 as=0.5568 pd=4.42 ps=4.42
+* line cascodes: each leg's drain sits about 0.2 V under vdd at every supply, so the
+* legs copy p1 without the channel-length error of a drain that moves with vdd
+xqb qb qb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=17.1 l=6 nf=1 ad=4.959 as=4.959 pd=34.78 ps=34.78
+xqr qb vpc vss sky130_fd_pr__res_high_po w=0.5 l=30
+xqs vpc vg vss vss sky130_fd_pr__nfet_01v8 w=5.7 l=2 nf=1 ad=1.653 as=1.653 pd=11.98 ps=11.98
+xkn vbn vpc mn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xkc vbc vpc mc vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xkt vbt vpc mt vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xkl vbl vpc ml vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+xln0 mn p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.375 l=6 nf=1 ad=3.589 as=3.589 pd=25.33 ps=25.33
+xln1 mn p1 hn1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.92 l=6 nf=1 ad=0.5568 as=0.5568 pd=4.42 ps=4.42
 xsn1 hn1 trim2_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xln2 vbn p1 hn2 vdd sky130_fd_pr__pfet_01v8_lvt w=4.14 l=6 nf=1 ad=1.201 as=1.201 pd=8.86 ps=8.86
+xln2 mn p1 hn2 vdd sky130_fd_pr__pfet_01v8_lvt w=4.14 l=6 nf=1 ad=1.201 as=1.201 pd=8.86 ps=8.86
 xsn2 hn2 trim3_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-xlc0 vbc p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.375 l=6 nf=1 ad=3.589 as=3.589 pd=25.33 ps=25.33
-xlc1 vbc p1 hc1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.92 l=6 nf=1 ad=0.5568 as=0.5568 pd=4.42 ps=4.42
+xlc0 mc p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.375 l=6 nf=1 ad=3.589 as=3.589 pd=25.33 ps=25.33
+xlc1 mc p1 hc1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.92 l=6 nf=1 ad=0.5568 as=0.5568 pd=4.42 ps=4.42
 xsc1 hc1 trim2_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlc2 vbc p1 hc2 vdd sky130_fd_pr__pfet_01v8_lvt w=4.14 l=6 nf=1 ad=1.201 as=1.201 pd=8.86 ps=8.86
+xlc2 mc p1 hc2 vdd sky130_fd_pr__pfet_01v8_lvt w=4.14 l=6 nf=1 ad=1.201 as=1.201 pd=8.86 ps=8.86
 xsc2 hc2 trim3_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * long diode puts vbc one overdrive above vbn, to hold the source's bottom device just in saturation
 xdc vbc vbc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-xlt0 vbt p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.375 l=6 nf=1 ad=3.589 as=3.589 pd=25.33 ps=25.33
-xlt1 vbt p1 ht1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.92 l=6 nf=1 ad=0.5568 as=0.5568 pd=4.42 ps=4.42
+xlt0 mt p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.375 l=6 nf=1 ad=3.589 as=3.589 pd=25.33 ps=25.33
+xlt1 mt p1 ht1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.92 l=6 nf=1 ad=0.5568 as=0.5568 pd=4.42 ps=4.42
 xst1 ht1 trim2_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlt2 vbt p1 ht2 vdd sky130_fd_pr__pfet_01v8_lvt w=4.14 l=6 nf=1 ad=1.201 as=1.201 pd=8.86 ps=8.86
+xlt2 mt p1 ht2 vdd sky130_fd_pr__pfet_01v8_lvt w=4.14 l=6 nf=1 ad=1.201 as=1.201 pd=8.86 ps=8.86
 xst2 ht2 trim3_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdt vbt vbt vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-xll0 vbl p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.375 l=6 nf=1 ad=3.589 as=3.589 pd=25.33 ps=25.33
-xll1 vbl p1 hl1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.92 l=6 nf=1 ad=0.5568 as=0.5568 pd=4.42 ps=4.42
+xll0 ml p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.375 l=6 nf=1 ad=3.589 as=3.589 pd=25.33 ps=25.33
+xll1 ml p1 hl1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.92 l=6 nf=1 ad=0.5568 as=0.5568 pd=4.42 ps=4.42
 xsl1 hl1 trim2_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xll2 vbl p1 hl2 vdd sky130_fd_pr__pfet_01v8_lvt w=4.14 l=6 nf=1 ad=1.201 as=1.201 pd=8.86 ps=8.86
+xll2 ml p1 hl2 vdd sky130_fd_pr__pfet_01v8_lvt w=4.14 l=6 nf=1 ad=1.201 as=1.201 pd=8.86 ps=8.86
 xsl2 hl2 trim3_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdl vbl vbl vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

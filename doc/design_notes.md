@@ -18,7 +18,7 @@ Failures met while designing the blocks, each with its cause and the fix. Figure
 
 **Start-up injector half on at fast.** The comparator node sat midway and the nfet injector could not overrule the loop amplifier. Fix: an inverter after the comparator and a pfet injector.
 
-**Frequency rose 13.8% from 1.62 to 1.98 V.** A pfet_01v8 diode needs 1.2 to 1.46 V at these currents, so at 1.62 V the mirrors ran in triode, and three mirror transitions each added channel-length modulation. Fix: lvt pfet mirrors, the first trim stage as nfet legs on the master's own gate (their drains follow vdd like the master's), one pfet stage per bias line at L = 6. Now 1.96% at tt.
+**Frequency rose 13.8% from 1.62 to 1.98 V.** A pfet_01v8 diode needs 1.2 to 1.46 V at these currents, so at 1.62 V the mirrors ran in triode, and three mirror transitions each added channel-length modulation. Fix: lvt pfet mirrors, the first trim stage as nfet legs on the master's own gate (their drains follow vdd like the master's), one pfet stage per bias line at L = 6, and a cascode on each line that holds the legs' drains about 0.2 V under vdd. Now 1.6% at tt and 1.7% at slow (`signoff sim`, bench supply).
 
 **Trim not monotonic between codes 11 and 12.** With weights (26 + n)(1 + 0.155 trim2 + 0.385 trim3), code 11 (29 × 1.385) was above code 12 (26 × 1.54). Fix: trim3 weight 0.334, which keeps every step positive for a range of 1.66.
 
