@@ -46,4 +46,4 @@ Failures met while designing the blocks, each with its cause and the fix. Figure
 - signoff runs ngspice with `ngbehavior=hsa`; a plain run without it gave 7% more tail current. Scratch runs use the same settings.
 - The crossing detector did not take its initial state from the first sample and could lose the first edge. Fixed, with a test.
 - The make target first wanted the verdict line to be exactly `SIGNOFF PASS`; the real line carries more text. It now checks the start of the line.
-- The jitter estimate is dominated by the reference's bias-line noise (31 ps against the 5 ps stretch row). Open; filtering the bias lines at the core is the planned fix.
+- The jitter estimate (28 ps at tt against the 5 ps stretch row) is dominated by the reference: the replica's follower and switching device and the bias-line diodes, inside the reference loop's bandwidth. A 100 kohm, 1 pF filter on vbn, vbc and vbt at the core and the tuning stage cut it only to 26 ps and slowed the start-up past 1% at 1 us, so it was not kept. Open.
