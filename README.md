@@ -15,51 +15,51 @@ Every block is still a schematic. This is the first whole circuit on transistors
 
 ## Results
 
-Figures come from the schematic (no layout exists yet), from the full run `signoff run signoff/hogback.toml` on the committed sources. A figure marked tt is at 1.8 V and 27 °C; slow is ss, 1.62 V, −40 °C with resistors and capacitors high; fast is ff, 1.98 V, 125 °C with them low.
+Figures come from the schematic (no layout exists yet), from the clean-clone CI run of 2026-12-24 (`.ci/run`, which runs `signoff run signoff/hogback.toml` whole on the committed sources). A figure marked tt is at 1.8 V and 27 °C; slow is ss, 1.62 V, −40 °C with resistors and capacitors high; fast is ff, 1.98 V, 125 °C with them low.
 
 | row | limit | tt | slow | fast | met |
 | --- | --- | --- | --- | --- | --- |
 | function (clocks toggle rail to rail, complementary) | 1 | 1 | 1 | 1 | yes |
-| centre frequency, code 8, zero tuning | 80 to 120 MHz | 101.0 | 81.9 | 169.2 | no (fast) |
-| trim reach, nearest code to 100 MHz at 27 °C | ≤ 2% | 1.01 | 0.11 | 0.39 | yes |
-| drift, −40 to 125 °C | ±4% | −27.2 | −24.0 | +29.2 | no |
-| supply change, 1.62 to 1.98 V | ±2% | 2.01 | 2.13 | 28.3 | no |
-| tuning at +0.3 V | ≥ +25% | +25.7 | +26.6 | none | no (fast) |
-| tuning at −0.3 V | ≤ −25% | −31.6 | −30.9 | none | no (fast) |
+| centre frequency, code 8, zero tuning | 80 to 120 MHz | 100.35 | 82.96 | 159.22 | no (fast) |
+| trim reach, nearest code to 100 MHz at 27 °C | ≤ 2% | 0.36 | 0.73 | 0.85 | yes |
+| drift, −40 to 125 °C | ±4% | −37.4 | −34.7 | −28.4 | no |
+| supply change, 1.62 to 1.98 V | ±2% | 1.61 | 1.76 | 28.6 | no (fast) |
+| tuning at +0.3 V | ≥ +25% | +25.8 | +26.3 | none | no (fast) |
+| tuning at −0.3 V | ≤ −25% | −31.7 | −30.6 | none | no (fast) |
 | tuning monotonic | 1 | 1 | 1 | none | no (fast) |
-| duty | 47 to 53% | 50.38 | 49.84 | 47.28 | yes |
-| duty, 20 mismatch samples | 47 to 53% | 50.23 to 51.15 | 48.73 to 50.39 | 43.46 to 48.01 | no (fast) |
-| start-up, 1 µs after enable | ≤ 1% | 0.0013 | 0.0015 | 0.0010 | yes |
-| supply current | ≤ 2.5 mA | 1.055 | | | yes |
-| period jitter estimate (stretch) | ≤ 5 ps | 27.9 | 20.2 | 56.6 | no |
-| reference phase margin | ≥ 60° | 70.1 | 58.9 | 19.7 | no |
+| duty | 47 to 53% | 50.38 | 49.84 | 46.73 | no (fast) |
+| duty, 20 mismatch samples | 47 to 53% | 50.33 to 51.10 | 48.93 to 50.53 | 42.82 to 48.41 | no (fast) |
+| start-up, 1 µs after enable | ≤ 1% | 0.0002 | 0.0022 | 0.0006 | yes |
+| supply current | ≤ 2.5 mA | 1.062 | | | yes |
+| period jitter estimate (stretch) | ≤ 5 ps | 28.4 | 20.1 | 60.6 | no |
+| reference phase margin | ≥ 60° | 70.3 | 59.3 | 17.3 | no |
 | reference start-up | 1 | 1 | 1 | 1 | yes |
 | buffer start-up | 1 | 1 | 1 | 1 | yes |
 | model agreement | ≤ 3% | | | | not built |
 
-"none" means the tuning staircase stops oscillating at −0.2 V at the fast corner, so no figure was measured. The fast corner fails because the clamp's swing falls with temperature faster than the level shifter follows it, until the flip voltage is only 36 mV (see `doc/design_notes.md`).
+"none" means the tuning staircase stops oscillating at −0.2 V at the fast corner, so no figure was measured. The drift at tt is worst at 85 °C (100.4 MHz at 27 °C, 62.9 MHz at 85 °C, 108.2 MHz at 125 °C). The fast corner and the drift fail because the clamp's swing falls with temperature faster than the replica's, until at fast the flip voltage is only 35 mV (see `doc/design_notes.md`).
 
 The review's own rows, from the same run:
 
 | row | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- |
-| flip voltage against the reference's Vflip | ±2% | −14.1 | −13.6 | +917 |
-| drain swing | 0.28 to 0.45 V | 0.355 | 0.456 | 0.204 |
-| drain off level against vdd | ±10 mV | −3.7 | −2.9 | −10.5 |
-| clamp-gate settling | ≤ 300 ps | 1701 | 1645 | 1136 |
-| balanced loop gain, codes 0/8/15, tuning ±0.3 V | ≥ 2 | 2.84 | 3.22 | 0.71 |
-| tuning at 0.85 V common mode, +/−0.3 V | ±25% | +25.7 / −31.7 | +26.3 / −33.0 | none |
-| tuning at 1.05 V common mode, +/−0.3 V | ±25% | +25.7 / −31.6 | +26.7 / −30.6 | none |
-| steered fraction of the tuning tail at ±0.3 V | ≥ 0.64 | 0.789 / −0.777 | 0.777 / −0.768 | 0.779 / −0.766 |
+| flip voltage against the reference's Vflip | ±2% | −13.6 | −13.5 | −812 |
+| drain swing | 0.28 to 0.45 V | 0.354 | 0.457 | 0.199 |
+| drain off level against vdd | ±10 mV | −3.6 | −3.1 | −8.0 |
+| clamp-gate settling | ≤ 300 ps | 1706 | 1636 | 1203 |
+| balanced loop gain, codes 0/8/15, tuning ±0.3 V | ≥ 2 | 2.84 | 3.22 | 0.68 |
+| tuning at 0.85 V common mode, +/−0.3 V | ±25% | +25.9 / −31.8 | +26.0 / −32.7 | none |
+| tuning at 1.05 V common mode, +/−0.3 V | ±25% | +25.8 / −31.7 | +26.4 / −30.2 | none |
+| steered fraction of the tuning tail at ±0.3 V | ≥ 0.64 | 0.788 / −0.777 | 0.777 / −0.768 | 0.779 / −0.766 |
 | tuning tail and pair headroom (Vds − Vdsat) | ≥ 0 mV | 101 / 198 | 60 / 92 | 143 / 288 |
-| start-up after a 20 ns enable pulse | ≤ 1% | 0.0013 | 0.0009 | 0.0001 |
+| start-up after a 20 ns enable pulse | ≤ 1% | 0.0017 | 0.0001 | 0.0007 |
 | start with en tied to a slowly ramped vdd | 1 | 1 | 1 | 1 |
 | clk_p / clk_n with en low | ≤ 0.16 / ≥ 1.46 V | 0.000 / 1.80 | 0.000 / 1.62 | 0.000 / 1.98 |
 | supply current with en low | ≤ 1 µA | 0.002 | | |
 | the buffer's own duty | 49 to 51% | 50.10 | 49.71 | 50.00 |
-| replica swing at 27 °C | 0.28 to 0.45 V | 0.371 | 0.374 | 0.366 |
+| replica swing at 27 °C | 0.28 to 0.45 V | 0.370 | 0.374 | 0.365 |
 
-One whole-oscillator run at tt (the `vco` bench, 1 µs with a 20 ps maximum step) takes about 18 CPU seconds. The full sign-off run took 15 min 47 s of wall time on 8 cores (about 120 CPU minutes).
+One whole-oscillator run at tt (the `vco` bench, 980 ns with a 20 ps maximum step) took 28.5 CPU seconds (ngspice alone, timed on its own). The whole CI run on a clean clone took 9 min 35 s of wall time on 8 cores (71 CPU minutes), of which the sign-off run was 561 s.
 
 ## Using it
 

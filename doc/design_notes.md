@@ -10,6 +10,8 @@ Failures met while designing the blocks, each with its cause and the fix. Figure
 
 **Clamp level over temperature.** The clamp's |Vt| falls faster with temperature than the lvt follower's Vgs, so the swing goes from 0.45 V (slow, cold) to about 0.25 V at 125 °C and lower at fast. At fast and hot the flip voltage falls below 0.1 V and the reference collapses. This is open; it fails the drift, fast-corner and balanced-gain rows.
 
+**After the bias-line cascodes the drift is worst at 85 °C.** After the line cascodes and the recentred R (see the supply note under Reference) the tt drift went from −27.2% to −37.4% in the full runs: 100.4 MHz at 27 °C, 62.9 at 85 °C and 108.2 at 125 °C (drift bench, clean-clone CI run of 2026-12-24), with 89.0 MHz at 60 °C and 75.2 at 100 °C from scratch runs of the same deck at tt, one temperature each, counted over 500 to 700 ns. The capacitor's peak-to-peak voltage falls from 0.34 V at 27 °C to 0.14 V at 85 °C and 0.064 V at 125 °C, and at 85 °C the reference is still settling in the measurement window (vbn 4 mV lower every 100 ns at 400 ns). The cascodes were kept, since they bring the supply row within limits at tt and slow; the drift stays open with the clamp-level note above.
+
 **A loop that held the replica swing at 1.75 Vflip ran away.** Vflip is itself the swing less the pair's step, so the target moved faster than the swing. Any such loop needs a target that depends on neither the swing nor the master current. Removed.
 
 ## Reference
