@@ -59,7 +59,7 @@ The review's own rows, from the same run:
 | the buffer's own duty | 49 to 51% | 50.10 | 49.71 | 50.00 |
 | replica swing at 27 °C | 0.28 to 0.45 V | 0.370 | 0.374 | 0.365 |
 
-One whole-oscillator run at tt (the `vco` bench, 980 ns with a 20 ps maximum step) took 28.5 CPU seconds (ngspice alone, timed on its own). The whole CI run on a clean clone took 9 min 35 s of wall time on 8 cores (71 CPU minutes), of which the sign-off run was 561 s.
+One whole-oscillator run at tt (the `vco` bench, 980 ns with a 20 ps maximum step) took 28.5 CPU seconds (ngspice alone, timed on its own). The whole CI run on a clean clone took 10 min 38 s of wall time on 8 cores (80 CPU minutes), of which the sign-off's spec check was 622 s; it ended SIGNOFF OPEN.
 
 ## Using it
 
