@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from measure import MeasureError, change_pct, crossings, read_table, worst_from_centre
+
 # The clamp gate has settled once it stays this close to its mid-half-period value
 SETTLE_BAND = 0.01
 
@@ -16,52 +18,23 @@ SETTLE_BAND = 0.01
 OVERSHOOT_FLOOR = 1e-3
 
 
-class MeasureError(Exception):
-    pass
-
-
 def read_columns(path, names):
-    """Reads a wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    lines = path.read_text().splitlines()
-    if len(lines) < 2:
-        raise MeasureError(f"{path} has no data")
-    header = lines[0].split()
-    try:
-        data = np.array([[float(value) for value in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise MeasureError(f"{path}: unparsed line ({error})") from None
-    if data.ndim != 2 or data.shape[1] != len(header):
-        raise MeasureError(f"{path}: rows do not match the header")
+    """The sweep variable and the named columns of a wrdata table, the sweep strictly increasing."""
+    header, data = read_table(path)
     columns = {}
     for name in names:
         if name not in header:
             raise MeasureError(f"{path}: no column {name}")
         columns[name] = data[:, header.index(name)]
-    time = data[:, 0]
-    if len(time) > 1 and np.any(np.diff(time) <= 0):
+    sweep = data[:, 0]
+    if len(sweep) > 1 and np.any(np.diff(sweep) <= 0):
         raise MeasureError(f"{path}: time does not increase")
-    return time, columns
-
-
-def crossings(time, values, level, direction):
-    """Interpolated times where values cross level, rising (+1) or falling (-1)."""
-    above = values >= level
-    if direction > 0:
-        index = np.where(~above[:-1] & above[1:])[0]
-    else:
-        index = np.where(above[:-1] & ~above[1:])[0]
-    fraction = (level - values[index]) / (values[index + 1] - values[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    return sweep, columns
 
 
 def flips(time, outp, outn):
     """Instants where the pair changes state, and which side turned on after each."""
-    difference = outp - outn
-    rising = crossings(time, difference, 0.0, +1)
-    falling = crossings(time, difference, 0.0, -1)
+    rising, falling = crossings(time, outp - outn, 0.0)
     events = sorted([(t, "n") for t in rising] + [(t, "p") for t in falling])
     if len(events) < 5:
         raise MeasureError(f"only {len(events)} flips in the window")
@@ -99,12 +72,12 @@ def gate_settling(time, outp, gate, events, band=SETTLE_BAND):
     of its mid-half-period value, over the half periods in which this side is on."""
     on, off = drain_levels(time, outp, events)
     middle = (on + off) / 2
+    falling = crossings(time, outp, middle)[1]
     worst = None
     for (start, side), (stop, _) in zip(events[:-1], events[1:]):
         if side != "p":
             continue
-        drain_edges = crossings(time, outp, middle, -1)
-        drain_edges = drain_edges[(drain_edges > start - (stop - start) / 2) & (drain_edges < stop)]
+        drain_edges = falling[(falling > start - (stop - start) / 2) & (falling < stop)]
         if len(drain_edges) == 0:
             continue
         edge = drain_edges[0]
@@ -212,8 +185,7 @@ def measure_ref_start(folder):
 
 def deviation_pct(values, reference):
     """The largest deviation from the reference value, in percent, with its sign."""
-    deviations = 100 * (np.asarray(values) - reference) / reference
-    return float(deviations[np.argmax(np.abs(deviations))])
+    return float(worst_from_centre([change_pct(value, reference) for value in values], 0.0))
 
 
 def measure_ref_temp(folder):

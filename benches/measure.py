@@ -100,8 +100,9 @@ def read_windows(folder):
     return windows
 
 
-def read_waveform(path):
-    """A table that wrdata wrote with wr_singlescale and wr_vecnames."""
+def read_table(path):
+    """(names, rows) of a table that wrdata wrote with wr_singlescale and wr_vecnames. Every row must
+    hold one finite number for each name, so a truncated or garbled file fails."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
@@ -109,21 +110,31 @@ def read_waveform(path):
     if not lines:
         raise MeasureError(f"{path} is empty")
     names = lines[0].split()
-    if len(names) < 2 or names[0] != "time":
+    if len(names) < 2:
         raise MeasureError(f"{path} has no header of vector names")
     rows = []
     for number, line in enumerate(lines[1:], 2):
-        words = line.split()
+        if not line.strip():
+            continue
         try:
-            row = [float(word) for word in words]
+            row = [float(word) for word in line.split()]
         except ValueError:
             row = []
         if len(row) != len(names) or not all(np.isfinite(row)):
             raise MeasureError(f"{path}:{number}: not {len(names)} finite numbers, so the file is truncated or garbled")
         rows.append(row)
-    if len(rows) < 2:
+    if not rows:
+        raise MeasureError(f"{path} has no data")
+    return names, np.array(rows)
+
+
+def read_waveform(path):
+    """A transient table: time first, at least two points, time never running backwards."""
+    names, table = read_table(path)
+    if names[0] != "time":
+        raise MeasureError(f"{path} has no header of vector names")
+    if len(table) < 2:
         raise MeasureError(f"{path} holds fewer than two time points")
-    table = np.array(rows)
     if np.any(np.diff(table[:, 0]) < 0):
         raise MeasureError(f"{path}: time runs backwards")
     return Waveform(table[:, 0], dict(zip(names[1:], table[:, 1:].T)))

@@ -225,3 +225,13 @@ def test_jitter_sweep_too_short_fails(tmp_path):
     write(tmp_path / "jitter_op.txt", {"vdd": np.array([1.8]), "itiming": np.array([140e-6])}, first="vdd")
     with pytest.raises(coremeas.MeasureError):
         coremeas.measure_jitter(tmp_path)
+
+
+def test_table_with_a_nan_fails(tmp_path):
+    temperature = np.linspace(-40, 125, 34)
+    vflip = np.full_like(temperature, 0.2)
+    vflip[10] = np.nan
+    write(tmp_path / "ref_temp.txt", {"temp-sweep": temperature, "vflip": vflip, "vr": vflip, "vsw": vflip + 0.17},
+          first="temp-sweep")
+    with pytest.raises(coremeas.MeasureError, match="finite"):
+        coremeas.measure_ref_temp(tmp_path)
