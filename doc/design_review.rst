@@ -66,7 +66,7 @@ First review
      - The on device runs at 3/4 of the pair's density so that Vflip of the
        replica grows faster than the core's, which offsets part of R's
        coefficient.
-     - ``ref_temp`` (replica_swing), drift
+     - ``ref_temp`` (replica_swing, reference_holds_vflip), drift
    * - R9. The CI time rested on a guess.
      - moderate
      - Fixed windows and maximum steps, one tuning staircase for the tune

@@ -49,3 +49,4 @@ Failures met while designing the blocks, each with its cause and the fix. Figure
 - The crossing detector did not take its initial state from the first sample and could lose the first edge. Fixed, with a test.
 - The make target first wanted the verdict line to be exactly `SIGNOFF PASS`; the real line carries more text. It now checks the start of the line.
 - The jitter estimate (28 ps at tt against the 5 ps stretch row) is dominated by the reference: the replica's follower and switching device and the bias-line diodes, inside the reference loop's bandwidth. A 100 kohm, 1 pF filter on vbn, vbc and vbt at the core and the tuning stage cut it only to 26 ps and slowed the start-up past 1% at 1 us, so it was not kept. Open.
+- The reference's temperature bench first stopped with an error when the voltage across R left the replica's Vflip by more than 2%, which also withheld the replica swing figure. That check is now the row reference_holds_vflip; it fails at every corner because the replica alone collapses when hot (5852% at tt in the clean-clone CI run of 2026-12-24).
