@@ -60,7 +60,7 @@ The review's own rows, from the same run:
 | replica swing at 27 °C | 0.28 to 0.45 V | 0.370 | 0.374 | 0.365 |
 | error of the voltage across R against the replica's Vflip, −40 to 125 °C, reference alone | ≤ 2% | 5852 | 2063 | 2967 |
 
-One whole-oscillator run at tt (the `vco` bench, 980 ns with a 20 ps maximum step) took 28.5 CPU seconds (ngspice alone, timed on its own). The whole CI run on a clean clone took 10 min 38 s of wall time on 8 cores (80 CPU minutes), of which the sign-off's spec check was 622 s; it ended SIGNOFF OPEN.
+One whole-oscillator run at tt (the `vco` bench, 980 ns with a 20 ps maximum step) took 28.5 CPU seconds, timed by rerunning that CI run's vco deck at tt with ngspice alone. The whole CI run on a clean clone took 10 min 27 s of wall time on 8 cores (78 CPU minutes), of which the sign-off's spec check was 612 s; it ended SIGNOFF OPEN.
 
 ## Using it
 
