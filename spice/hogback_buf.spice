@@ -1,5 +1,5 @@
 * hogback_buf: core drains to complementary rail-to-rail clocks
-.subckt hogback_buf vdd vss en vbl inp inn clk_p clk_n
+.subckt hogback_buf vdd vss en vbn inp inn clk_p clk_n
 
 * enable inverter
 xenable_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -15,12 +15,12 @@ xfollow_n vdd inn shift_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.1
 * follower sinks, 20 uA each
 * Two copies of the reference device per side rather than one W = 4 device, which
 * also sidesteps the model bin at w=4 l=1 nf=2 that fails its parameter check.
-* The sinks draw 40 uA whenever vbl is up, so the disabled state relies on hogback_ref
-* pulling vbl to vss.
-xsink_p1 shift_p vbl vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink_p2 shift_p vbl vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink_n1 shift_n vbl vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink_n2 shift_n vbl vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The sinks draw 40 uA whenever vbn is up, so the disabled state relies on hogback_ref
+* pulling vbn to vss.
+xsink_p1 shift_p vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink_p2 shift_p vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink_n1 shift_n vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink_n2 shift_n vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cwire_shift_p shift_p vss 3f
 cwire_shift_n shift_n vss 3f
 

@@ -7,8 +7,8 @@ xma outp outn xa vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=10.
 xmb outn outp xb vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 
 * timing capacitor, two anti-parallel halves of about 0.95 pF
-xcx1 xa xb sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8
-xcx2 xb xa sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8
+xcx1 xa xb sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+xcx2 xb xa sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
 
 * timing sources: I0 = 40 uA, four line units; the tuning stage adds 100 uA at zero tuning
 xsa xa vbc ya vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -16,22 +16,30 @@ xba ya vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58
 xsb xb vbc yb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbb yb vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* loads
-xra vdd outp vss sky130_fd_pr__res_high_po w=1 l=14
-xrb vdd outn vss sky130_fd_pr__res_high_po w=1 l=14
+* loads, the generator's 1.41 um width
+xra vdd outp vss sky130_fd_pr__res_high_po_1p41 l=19.3
+xrb vdd outn vss sky130_fd_pr__res_high_po_1p41 l=19.3
 
 * clamps, gate one shifter drop below the drain
-* wide: moderate inversion, stiff enough at 2I and soft enough at balance
-xca outp ga vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.25 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xcb outn gb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.25 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+* L = 0.35 lifts the clamp's |Vgs| so that the shifter's range covers the hot corners
+xca outp ga vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.35 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+xcb outn gb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.35 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 
 * level shifters: followers draw no current from the drains
 * Each follower sits in its own p-well over deep n-well with body at source, so its
-* drop stays near the lvt threshold and the clamp turns on near 0.3 V.
-xfa vdd outp ga ga sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xla ga vbl vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfb vdd outn gb gb sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlb gb vbl vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* drop stays near the lvt threshold. The floor sink on vbn keeps about 30 uA in the
+* follower at every corner; the swing loop's sink on vbl adds the drop across the
+* shift resistor, and the MIM carries each edge to the clamp gate.
+xfa vdd outp fa fa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xfla fa vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xqa fa ga vss sky130_fd_pr__res_high_po_1p41 l=12
+xlla ga vbl vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xma_g outp ga sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xfb vdd outn fb fb sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xflb fb vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xqb fb gb vss sky130_fd_pr__res_high_po_1p41 l=12
+xllb gb vbl vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmb_g outn gb sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * hold: en low ties xa to vdd so that side b always conducts first
 xha xa en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
