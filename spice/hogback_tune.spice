@@ -5,6 +5,9 @@
 * The 80/1 lvt devices (16 fingers of 5 um) run in moderate inversion. The
 * width keeps the low gate's source above the tail's Vdsat at a 0.85 V common
 * mode, and L = 1 lowers Vt against L = 0.5 (halo implant) with no wider drain.
+* Their offset (0.9 mV, one sigma) moves the zero-input sink by about 0.4%,
+* under the half tails' own mismatch. Going wider would add drain capacitance
+* at the timing node (about 18 fF each at this width).
 xsteer_a xa vtune_p tail_ap vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 xdump_a vdd vtune_n tail_an vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 
@@ -14,15 +17,18 @@ xdump_a vdd vtune_n tail_an vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=16 ad=11
 xtail_ap tail_ap vbt vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 xtail_an tail_an vbt vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 
-* about 2.2 kohm, steers about 0.78 of the tail at 0.3 V differential
-xdegen_a tail_ap tail_an vss sky130_fd_pr__res_high_po w=1.41 l=8.5
+* About 700 ohm. The steered fraction is set at trim code 15, where the half
+* tail reaches 160 uA: the tail times R plus the pair's Vgs difference must stay
+* under 0.3 V, and this leaves 0.90 at the fast corner. At 5.73 um the head and
+* body mismatch add to about 0.3% of R.
+xdegen_a tail_ap tail_an vss sky130_fd_pr__res_high_po w=5.73 l=11
 
 * pair B, sinks from xb
 xsteer_b xb vtune_p tail_bp vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 xdump_b vdd vtune_n tail_bn vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 xtail_bp tail_bp vbt vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 xtail_bn tail_bn vbt vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
-xdegen_b tail_bp tail_bn vss sky130_fd_pr__res_high_po w=1.41 l=8.5
+xdegen_b tail_bp tail_bn vss sky130_fd_pr__res_high_po w=5.73 l=11
 
 * wire load estimate
 cwire_ap tail_ap vss 3f
