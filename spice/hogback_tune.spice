@@ -2,14 +2,14 @@
 .subckt hogback_tune vdd vss vtune_p vtune_n vbt xa xb
 
 * pair A, sinks from xa
-* The 80/1 lvt devices (16 fingers of 5 um) run in moderate inversion. The
-* width keeps the low gate's source above the tail's Vdsat at a 0.85 V common
-* mode, and L = 1 lowers Vt against L = 0.5 (halo implant) with no wider drain.
-* Their offset (0.9 mV, one sigma) moves the zero-input sink by about 0.4%,
-* under the half tails' own mismatch. Going wider would add drain capacitance
-* at the timing node (about 18 fF each at this width).
-xsteer_a xa vtune_p tail_ap vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-xdump_a vdd vtune_n tail_an vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+* 40/0.5 lvt devices (8 fingers of 5 um). At the top of the tuning range the
+* vtune_p device sits in triode for most of the period, and its gate-channel
+* capacitance then loads the timing node (the 80/1 first cut lost 5% of
+* frequency from +0.6 to +0.9 V at the slow corner), so we keep its area
+* small. The pair's offset (1.7 mV, one sigma) moves the zero-input sink by
+* about 0.8%, close to the half tails' own mismatch.
+xsteer_a xa vtune_p tail_ap vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xdump_a vdd vtune_n tail_an vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * half tails, 10 fingers of the 4/0.5 reference device, 100 uA at mid trim
 * The tail is 1.43 times the core's timing current, because the clamp lets Vflip
@@ -24,8 +24,8 @@ xtail_an tail_an vbt vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=
 xdegen_a tail_ap tail_an vss sky130_fd_pr__res_high_po w=5.73 l=11
 
 * pair B, sinks from xb
-xsteer_b xb vtune_p tail_bp vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-xdump_b vdd vtune_n tail_bn vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xsteer_b xb vtune_p tail_bp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xdump_b vdd vtune_n tail_bn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xtail_bp tail_bp vbt vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 xtail_bn tail_bn vbt vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 xdegen_b tail_bp tail_bn vss sky130_fd_pr__res_high_po w=5.73 l=11
