@@ -1,22 +1,9 @@
 hogback core balanced loop gain at the trim and tuning extremes
-.include $ROOT/spice/hogback_vco.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include stimulus.inc
 
+* The control section sets the code bit by bit, and dtune, with alterparam.
 .param code3=1 code2=0 code1=0 code0=0 dtune=0
-vsupply vdd 0 {vdd}
-ven en 0 {vdd}
-vtrim3 trim3 0 {code3*vdd}
-vtrim2 trim2 0 {code2*vdd}
-vtrim1 trim1 0 {code1*vdd}
-vtrim0 trim0 0 {code0*vdd}
-vtune_p_source tune_p_source 0 {0.95+dtune/2}
-vtune_n_source tune_n_source 0 {0.95-dtune/2}
-rtune_p tune_p_source vtune_p 10k
-rtune_n tune_n_source vtune_n 10k
-
-xvco vdd 0 en vtune_p vtune_n trim0 trim1 trim2 trim3 clk_p clk_n hogback_vco
-xload_p clk_p 0 0 vdd vdd load_p sky130_fd_sc_hd__inv_4
-xload_n clk_n 0 0 vdd vdd load_n sky130_fd_sc_hd__inv_4
+.param code={8*code3+4*code2+2*code1+code0} en_initial=1
 
 * differential test current into the core drains, ac only
 itest_p 0 xvco.outp dc 0 ac 0.5

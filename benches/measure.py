@@ -27,10 +27,15 @@ SUPPLY_LOW, SUPPLY_HIGH = 1.62, 1.98
 TEMPERATURES = {"m40": -40, "0": 0, "27": 27, "85": 85, "125": 125}
 TUNE_STEPS = ["m300", "m200", "m100", "0", "p100", "p200", "p300"]
 
+# Largest fall of frequency from one tuning step to the next that still counts as flat, in percent.
+# Where the steering is full the frequency stays put, and a settled clock measured over 100 ns
+# repeats within about 0.002%, with the tail of the previous step's settling below 0.05%. A real
+# fault of the steering moves it by whole percent per 0.1 V.
+TUNE_FLAT_PCT = 0.1
+
 TRIM_TARGET_MHZ = 100.0
 TRIM_CODES = 16
-TRIM_STEPS = 5
-TRIM_WINDOW = (540e-9, 700e-9)
+TRIM_DECK = ROOT / "benches" / "trim.sp"
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 SPICE_ERROR = re.compile(r"(?m)^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|simulation\(s\) aborted")
@@ -269,31 +274,6 @@ def rises_everywhere(values):
     return all(after > before for before, after in zip(values[:-1], values[1:]))
 
 
-def bisect_codes(evaluate, target, codes=TRIM_CODES, steps=TRIM_STEPS):
-    """Find the codes on either side of target when the result rises with the code.
-
-    Returns (code, value) of the code closest to target and every value found. The search stops after
-    steps evaluations whatever happens.
-    """
-    found, low, high = {}, 0, codes
-    for _ in range(steps):
-        if low >= high:
-            break
-        middle = (low + high) // 2
-        found[middle] = evaluate(middle)
-        if found[middle] >= target:
-            high = middle
-        else:
-            low = middle + 1
-    if low < high:
-        raise MeasureError(f"the search had not closed after {steps} evaluations (codes {low} to {high - 1} left)")
-    near = [code for code in (low - 1, low) if code in found]
-    if not near:
-        raise MeasureError("the search evaluated neither code next to the target")
-    best = min(near, key=lambda code: abs(found[code] - target))
-    return best, found[best], found
-
-
 # Benches
 
 def measure_vco(folder):
@@ -349,22 +329,65 @@ def measure_drift(folder):
     return figures, problems
 
 
+def step_name(millivolts):
+    return "0" if millivolts == 0 else f"{'m' if millivolts < 0 else 'p'}{abs(millivolts)}"
+
+
+def tune_windows(folder):
+    """{millivolts: window} of the staircase's windows step_MILLIVOLTS."""
+    steps = {}
+    for name, window in read_windows(folder).items():
+        match = re.fullmatch(r"step_(-?\d+)", name)
+        if not match:
+            raise MeasureError(f"window {name} is not a tuning step")
+        steps[int(match[1])] = window
+    return dict(sorted(steps.items()))
+
+
+def step_clock(folder, window):
+    """(frequency in Hz or None, whether both clocks run) over one step."""
+    wave = load(folder, window)
+    vdd = supply_voltage(wave)
+    edges_p, edges_n = edges(wave, "v(clk_p)", vdd), edges(wave, "v(clk_n)", vdd)
+    found = frequency(edges_p[0]) if len(edges_p[0]) >= 3 else None
+    return found, running(wave, edges_p, edges_n, vdd)
+
+
+def never_falls(values, flat_pct=TUNE_FLAT_PCT):
+    """Whether no value lies more than flat_pct below the one before it."""
+    return all(after >= before * (1 - flat_pct / 100) for before, after in zip(values[:-1], values[1:]))
+
+
 def measure_tune(folder):
-    found, problems = frequencies(folder, TUNE_STEPS, "step")
-    figures = {f"f_{name}_mhz": value / 1e6 for name, value in found.items()}
-    if not problems:
-        figures["up_pct"] = change_pct(found["p300"], found["0"])
-        figures["down_pct"] = change_pct(found["m300"], found["0"])
-        figures["monotonic"] = int(rises_everywhere([found[name] for name in TUNE_STEPS]))
-    return figures, problems
+    """A step where the clock stops is a result, not a fault of the bench: it has no frequency, reads
+    as 0 Hz for the whole range, and leaves out the figures that need it."""
+    steps = tune_windows(folder)
+    core = [-300, -200, -100, 0, 100, 200, 300]
+    if absent := [step_name(millivolts) for millivolts in core if millivolts not in steps]:
+        raise MeasureError(f"no window for the steps {', '.join(absent)}")
+    found, runs = {}, {}
+    for millivolts, window in steps.items():
+        found[millivolts], runs[millivolts] = step_clock(folder, window)
+
+    figures = {f"f_{step_name(millivolts)}_mhz": value / 1e6 for millivolts, value in found.items() if value}
+    stopped = [step_name(millivolts) for millivolts, value in found.items() if not value]
+    if all(found[millivolts] for millivolts in core):
+        figures["up_pct"] = change_pct(found[300], found[0])
+        figures["down_pct"] = change_pct(found[-300], found[0])
+        figures["monotonic"] = int(rises_everywhere([found[millivolts] for millivolts in core]))
+    figures["runs_full"] = int(all(runs.values()))
+    figures["monotonic_full"] = int(never_falls([found[millivolts] or 0.0 for millivolts in steps]))
+    if stopped:
+        print(f"tune: no clock at the steps {', '.join(stopped)}", file=sys.stderr)
+    return figures, []
 
 
 def measure_startup(folder):
-    found, problems = frequencies(folder, ["early", "settled", "early_again", "settled_again"], "enable")
+    found, problems = frequencies(folder, ["early", "settled", "early_again"], "enable")
     figures = {}
     if "settled" in found:
         figures["f_mhz"] = found["settled"] / 1e6
-    for figure, early, settled in (("error_pct", "early", "settled"), ("repulse_error_pct", "early_again", "settled_again")):
+    for figure, early, settled in (("error_pct", "early", "settled"), ("repulse_error_pct", "early_again", "settled")):
         if early in found and settled in found:
             figures[figure] = abs(change_pct(found[early], found[settled]))
     return figures, problems
@@ -394,82 +417,64 @@ def measure_en_low(folder):
             "idd_ua": 1e6 * mean(wave.time, -wave["i(vsupply)"])}, []
 
 
-# Trim search, a command bench
+# Trim table, a command bench
 
-TRIM_DECK = """\
-* hogback trim code {code}
-.include "{header}"
-.include "{netlist}"
-.include "{root}/spice/hogback_vco.spice"
-.include "{pdk_root}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-
-* supply, enable and code
-vsupply vdd 0 {{vdd}}
-vload vdd_load 0 {{vdd}}
-ven en 0 pwl(0 0 20n 0 20.1n {{vdd}})
-{trim_sources}
-
-* zero tuning through 10 kohm
-vtune_p_source tune_p_source 0 0.95
-vtune_n_source tune_n_source 0 0.95
-rtune_p tune_p_source vtune_p 10k
-rtune_n tune_n_source vtune_n 10k
-
-xvco vdd 0 en vtune_p vtune_n trim0 trim1 trim2 trim3 clk_p clk_n hogback_vco
-
-* clock loads
-xload_p clk_p 0 0 vdd_load vdd_load load_p sky130_fd_sc_hd__inv_4
-xload_n clk_n 0 0 vdd_load vdd_load load_n sky130_fd_sc_hd__inv_4
-cload_p load_p 0 2f
-cload_n load_n 0 2f
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(clk_p) v(vdd)
-tran 10p {stop} {store} 20p
-wrdata {data} v(clk_p) v(vdd)
-.endc
-.end
-"""
+def trim_steps_pct(table):
+    """Change from each code to the next, in percent of the lower code's frequency."""
+    codes = sorted(table)
+    if codes != list(range(TRIM_CODES)):
+        absent = sorted(set(range(TRIM_CODES)) - set(codes))
+        raise MeasureError(f"the trim table lacks codes {absent} or holds others ({codes})")
+    return [change_pct(table[code + 1], table[code]) for code in codes[:-1]]
 
 
-def trim_sources(code):
-    lines = []
-    for bit in range(4):
-        level = "{vdd}" if code >> bit & 1 else "0"
-        lines.append(f"vtrim{bit} trim{bit} 0 pwl(0 0 2n 0 2.1n {level})")
-    return "\n".join(lines)
+def nearest_code(table, target=TRIM_TARGET_MHZ):
+    return min(table, key=lambda code: (abs(table[code] - target), code))
 
 
-def simulate_code(code, folder, environment):
-    name = f"trim_{code:02d}"
-    deck = Path(folder) / f"{name}.sp"
-    deck.write_text(TRIM_DECK.format(code=code, header=environment["SIGNOFF_HEADER"], netlist=environment["SIGNOFF_NETLIST"],
-                                     root=ROOT, pdk_root=environment["PDK_ROOT"], trim_sources=trim_sources(code),
-                                     stop=TRIM_WINDOW[1], store=TRIM_WINDOW[0] - 40e-9, data=f"{name}.txt"))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+def run_trim_deck(folder, environment):
+    """Runs the trim deck once in folder and returns the log. Every code must have run at SIGNOFF_TEMP."""
+    done = subprocess.run(["ngspice", "-b", str(TRIM_DECK)], cwd=folder, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL, env=environment | {"ROOT": str(ROOT)})
     log = done.stdout + done.stderr
-    (Path(folder) / f"{name}.log").write_text(log)
+    (Path(folder) / "trim.log").write_text(log)
     if done.returncode != 0 or SPICE_ERROR.search(log):
-        raise MeasureError(f"ngspice failed on code {code}; see {name}.log")
-    temperatures = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)}
-    if temperatures != {float(environment["SIGNOFF_TEMP"])}:
-        raise MeasureError(f"code {code} ran at {temperatures or 'no'} C, not SIGNOFF_TEMP {environment['SIGNOFF_TEMP']} C")
-    wave = read_waveform(Path(folder) / f"{name}.txt").between(*TRIM_WINDOW)
-    return clock_frequency(wave) / 1e6
+        raise MeasureError("ngspice failed on the trim deck; see trim.log")
+    temperatures = [float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)]
+    if len(temperatures) != TRIM_CODES or set(temperatures) != {float(environment["SIGNOFF_TEMP"])}:
+        raise MeasureError(f"the trim deck ran {len(temperatures)} analyses at {sorted(set(temperatures)) or 'no'} C, "
+                           f"not {TRIM_CODES} at SIGNOFF_TEMP {environment['SIGNOFF_TEMP']} C")
+    return log
+
+
+def trim_table(folder):
+    """{code: frequency in MHz} from the windows trim_CODE that the trim deck wrote."""
+    table = {}
+    for name, window in read_windows(folder).items():
+        match = re.fullmatch(r"trim_(\d+)", name)
+        if not match:
+            raise MeasureError(f"window {name} is not a trim code")
+        table[int(match[1])] = clock_frequency(load(folder, window)) / 1e6
+    return table
+
+
+def trim_figures(table):
+    steps = trim_steps_pct(table)
+    code = nearest_code(table)
+    figures = {f"f_code{code:02d}_mhz": value for code, value in sorted(table.items())}
+    figures["step_max_pct"] = max(abs(step) for step in steps)
+    figures["monotonic"] = int(all(step > 0 for step in steps))
+    figures |= {"error_pct": 100.0 * abs(table[code] - TRIM_TARGET_MHZ) / TRIM_TARGET_MHZ, "code": code, "f_mhz": table[code]}
+    return figures
 
 
 def measure_trim(folder):
     environment = dict(os.environ)
     lacking = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "PDK_ROOT") if not environment.get(name)]
     if lacking:
-        raise MeasureError(f"the trim search needs {', '.join(lacking)} in its environment")
-    code, value, found = bisect_codes(lambda code: simulate_code(code, folder, environment), TRIM_TARGET_MHZ)
-    figures = {f"f_code{number:02d}_mhz": found[number] for number in sorted(found)}
-    figures |= {"error_pct": 100.0 * abs(value - TRIM_TARGET_MHZ) / TRIM_TARGET_MHZ, "code": code, "f_mhz": value}
-    return figures, []
+        raise MeasureError(f"the trim table needs {', '.join(lacking)} in its environment")
+    run_trim_deck(folder, environment)
+    return trim_figures(trim_table(folder)), []
 
 
 BENCHES = {"vco": measure_vco, "supply": measure_supply, "drift": measure_drift, "tune": measure_tune,

@@ -1,3 +1,4 @@
+import os
 import shutil
 import subprocess
 import sys
@@ -122,22 +123,122 @@ def test_drift_without_a_temperature_fails(tmp_path):
     assert "temp_125" in error
 
 
+def staircase(folder, frequencies, stopped=(), weak=()):
+    """A tune run folder with one window step_MILLIVOLTS for each entry of {millivolts: frequency}."""
+    entries = []
+    for millivolts, frequency in frequencies.items():
+        time = waves.timeline(0, 200e-9)
+        clk_p = np.full_like(time, 1.8) if millivolts in stopped else waves.clock(time, 1 / frequency, 0.5, 1.8)
+        clk_n = waves.clock(time, 1 / frequency, 0.5, 1.8, delay=0.5 / frequency, low=0.5 if millivolts in weak else 0.0)
+        waves.write(folder / f"step{millivolts}.txt", {"v(clk_p)": clk_p, "v(clk_n)": clk_n, "v(vdd)": np.full_like(time, 1.8)}, time)
+        entries.append((f"step_{millivolts}", f"step{millivolts}.txt", "20n", "200n"))
+    waves.windows(folder, entries)
+
+
+CORE = [-300, -200, -100, 0, 100, 200, 300]
+WHOLE = list(range(-900, 1000, 100))
+
+
 @pytest.mark.parametrize("steps, monotonic", [
     ([70e6, 80e6, 90e6, 100e6, 110e6, 120e6, 130e6], 1),
     ([70e6, 80e6, 90e6, 100e6, 99e6, 120e6, 130e6], 0),
     ([70e6, 80e6, 90e6, 100e6, 100e6, 120e6, 130e6], 0),
 ])
 def test_tuning_range_and_monotonic(tmp_path, steps, monotonic):
-    frequency_runs(tmp_path, dict(zip(measure.TUNE_STEPS, steps)), "step")
+    staircase(tmp_path, dict(zip(CORE, steps)))
     code, figures, _ = run("tune", tmp_path)
     assert code == 0
     assert figures["up_pct"] == pytest.approx(30.0, abs=1e-3)
     assert figures["down_pct"] == pytest.approx(-30.0, abs=1e-3)
     assert figures["monotonic"] == monotonic
+    assert figures["f_m300_mhz"] == pytest.approx(70.0, rel=1e-6)
+
+
+def test_tuning_up_and_down_are_not_swapped(tmp_path):
+    staircase(tmp_path, dict(zip(CORE, [80e6, 85e6, 90e6, 100e6, 110e6, 120e6, 140e6])))
+    code, figures, _ = run("tune", tmp_path)
+    assert code == 0
+    assert figures["up_pct"] == pytest.approx(40.0, abs=1e-3)
+    assert figures["down_pct"] == pytest.approx(-20.0, abs=1e-3)
+
+
+def test_whole_range_rising_and_running(tmp_path):
+    staircase(tmp_path, {millivolts: 100e6 + 40e3 * millivolts for millivolts in WHOLE})
+    code, figures, _ = run("tune", tmp_path)
+    assert code == 0
+    assert figures["runs_full"] == 1 and figures["monotonic_full"] == 1
+    assert figures["f_p900_mhz"] == pytest.approx(136.0, rel=1e-6)
+    assert figures["f_m900_mhz"] == pytest.approx(64.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("fall_pct, where, monotonic", [
+    (0.08, -800, 1), (0.12, -800, 0), (0.08, 900, 1), (0.12, 900, 0), (5.0, 600, 0),
+])
+def test_whole_range_allows_only_a_small_fall(tmp_path, fall_pct, where, monotonic):
+    frequencies = {millivolts: 60e6 if millivolts <= -500 else 60e6 + 1e5 * (millivolts + 500) for millivolts in WHOLE}
+    frequencies = {millivolts: min(value, 130e6) for millivolts, value in frequencies.items()}
+    frequencies[where] = frequencies[where - 100] * (1 - fall_pct / 100)
+    if where < 900:
+        frequencies[where + 100] = max(frequencies[where + 100], frequencies[where - 100])
+    staircase(tmp_path, frequencies)
+    code, figures, _ = run("tune", tmp_path)
+    assert code == 0
+    assert figures["monotonic_full"] == monotonic
+    assert figures["runs_full"] == 1
+
+
+def test_flat_tolerance_is_a_fall_in_percent():
+    assert measure.never_falls([100.0, 99.91, 99.91])
+    assert not measure.never_falls([100.0, 99.89])
+    assert not measure.never_falls([99.89, 100.0, 99.89])
+    assert measure.never_falls([0.0, 50.0, 100.0])
+
+
+@pytest.mark.parametrize("stopped, monotonic", [(-900, 1), (900, 0)])
+def test_stopped_step_is_measured_as_not_running(tmp_path, stopped, monotonic):
+    staircase(tmp_path, {millivolts: 100e6 + 40e3 * millivolts for millivolts in WHOLE}, stopped=[stopped])
+    code, figures, error = run("tune", tmp_path)
+    assert code == 0
+    assert figures["runs_full"] == 0
+    assert figures["monotonic_full"] == monotonic
+    assert f"f_{measure.step_name(stopped)}_mhz" not in figures
+    assert measure.step_name(stopped) in error
+
+
+def test_stopped_step_inside_0_3_v_leaves_out_the_range(tmp_path):
+    staircase(tmp_path, {millivolts: 100e6 + 40e3 * millivolts for millivolts in WHOLE}, stopped=[-200])
+    code, figures, error = run("tune", tmp_path)
+    assert "up_pct" not in figures and "down_pct" not in figures and "monotonic" not in figures
+    assert figures["runs_full"] == 0 and figures["monotonic_full"] == 0
+    assert "m200" in error
+
+
+def test_short_swing_at_one_step_is_not_running(tmp_path):
+    staircase(tmp_path, {millivolts: 100e6 + 40e3 * millivolts for millivolts in WHOLE}, weak=[700])
+    code, figures, _ = run("tune", tmp_path)
+    assert code == 0
+    assert figures["runs_full"] == 0 and figures["monotonic_full"] == 1
+    assert figures["f_p700_mhz"] == pytest.approx(128.0, rel=1e-6)
+
+
+def test_tune_without_a_step_of_0_3_v_fails(tmp_path):
+    staircase(tmp_path, {millivolts: 100e6 + 40e3 * millivolts for millivolts in CORE if millivolts != 300})
+    code, figures, error = run("tune", tmp_path)
+    assert code != 0 and not figures
+    assert "p300" in error
+
+
+def test_tune_with_a_stray_window_fails(tmp_path):
+    staircase(tmp_path, {millivolts: 100e6 + 40e3 * millivolts for millivolts in CORE})
+    with open(tmp_path / "windows.txt", "a") as file:
+        file.write("step_up step0.txt 20n 200n\n")
+    code, figures, error = run("tune", tmp_path)
+    assert code != 0 and not figures
+    assert "step_up" in error
 
 
 def test_startup_error_is_a_magnitude(tmp_path):
-    frequency_runs(tmp_path, {"early": 99.5e6, "settled": 100e6, "early_again": 100.8e6, "settled_again": 100e6}, "enable")
+    frequency_runs(tmp_path, {"early": 99.5e6, "settled": 100e6, "early_again": 100.8e6}, "enable")
     code, figures, _ = run("startup", tmp_path)
     assert code == 0
     assert figures["error_pct"] == pytest.approx(0.5, abs=1e-4)
@@ -145,7 +246,7 @@ def test_startup_error_is_a_magnitude(tmp_path):
 
 
 def test_startup_not_running_at_1_us_fails(tmp_path):
-    frequency_runs(tmp_path, {"settled": 100e6, "early_again": 100e6, "settled_again": 100e6}, "enable")
+    frequency_runs(tmp_path, {"settled": 100e6, "early_again": 100e6}, "enable")
     time = waves.timeline(0, 200e-9)
     waves.write(tmp_path / "early.txt", {"v(clk_p)": np.zeros_like(time), "v(vdd)": np.full_like(time, 1.8)}, time)
     with open(tmp_path / "windows.txt", "a") as file:
@@ -198,30 +299,75 @@ def test_spice_numbers():
         measure.spice_number("soon")
 
 
-@pytest.mark.parametrize("slope, code", [(3.0, 7), (3.2, 6)])
-def test_bisection_finds_the_nearest_code(slope, code):
-    below = int(20.0 / slope)
-    calls = []
-
-    def evaluate(number):
-        calls.append(number)
-        return 80.0 + slope * number
-
-    best, value, found = measure.bisect_codes(evaluate, 100.0)
-    assert best == code
-    assert value == pytest.approx(80.0 + slope * code)
-    assert {below, below + 1} <= set(found) and len(calls) <= measure.TRIM_STEPS
+def linear_trim(slope=2.0, start=85.0):
+    return {code: start + slope * code for code in range(measure.TRIM_CODES)}
 
 
-@pytest.mark.parametrize("offset, code", [(50.0, 15), (101.0, 0)])
-def test_bisection_at_the_ends_of_the_range(offset, code):
-    best, _, _ = measure.bisect_codes(lambda number: offset + number, 100.0)
-    assert best == code
+@pytest.mark.parametrize("start, code, error", [(85.0, 7, 1.0), (86.6, 7, 0.6), (87.4, 6, 0.6)])
+def test_trim_nearest_code_and_its_error(start, code, error):
+    figures = measure.trim_figures(linear_trim(start=start))
+    assert figures["code"] == code
+    assert figures["error_pct"] == pytest.approx(error, abs=1e-9)
+    assert figures["f_mhz"] == pytest.approx(start + 2.0 * code)
 
 
-def test_bisection_stops_after_its_count():
-    with pytest.raises(measure.MeasureError):
-        measure.bisect_codes(lambda number: 80.0 + 3.0 * number, 100.0, steps=2)
+@pytest.mark.parametrize("bumped", [0, 14])
+def test_trim_largest_step_wherever_it_lies(bumped):
+    table = linear_trim()
+    for code in range(bumped + 1, measure.TRIM_CODES):
+        table[code] += 4.0
+    figures = measure.trim_figures(table)
+    assert figures["step_max_pct"] == pytest.approx(100.0 * 6.0 / table[bumped], rel=1e-9)
+    assert figures["monotonic"] == 1
+    assert figures["f_code15_mhz"] == pytest.approx(119.0)
+
+
+def test_trim_step_backwards_counts_by_its_size():
+    table = linear_trim()
+    table[9] = table[8] * 0.95
+    figures = measure.trim_figures(table)
+    assert figures["step_max_pct"] == pytest.approx(100.0 * (table[10] - table[9]) / table[9], rel=1e-9)
+    assert figures["monotonic"] == 0
+
+
+def test_trim_table_with_a_code_missing_fails():
+    table = linear_trim()
+    del table[11]
+    with pytest.raises(measure.MeasureError, match="11"):
+        measure.trim_figures(table)
+
+
+def test_trim_table_from_the_windows(tmp_path):
+    table = linear_trim()
+    entries = []
+    for code, value in table.items():
+        waves.clocks(tmp_path / f"code_{code}", 340e-9, 450e-9, period=1e-6 / value)
+        entries.append((f"trim_{code}", f"code_{code}", "350n", "450n"))
+    waves.windows(tmp_path, entries)
+    found = measure.trim_table(tmp_path)
+    assert sorted(found) == list(range(16))
+    assert found[3] == pytest.approx(91.0, rel=1e-6)
+
+
+def fake_ngspice(folder, monkeypatch, analyses, temp):
+    bin_folder = folder / "bin"
+    bin_folder.mkdir()
+    script = bin_folder / "ngspice"
+    script.write_text("#!/bin/sh\n" + "".join(f"echo 'Doing analysis at TEMP = {temp} and TNOM = 27'\n" for _ in range(analyses)))
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_folder}:{os.environ['PATH']}")
+
+
+@pytest.mark.parametrize("analyses, temp", [(15, 27.0), (16, 85.0), (0, 27.0)])
+def test_trim_deck_that_ran_short_or_hot_fails(tmp_path, monkeypatch, analyses, temp):
+    fake_ngspice(tmp_path, monkeypatch, analyses, temp)
+    with pytest.raises(measure.MeasureError, match="trim deck"):
+        measure.run_trim_deck(tmp_path, dict(os.environ) | {"SIGNOFF_TEMP": "27"})
+
+
+def test_trim_deck_is_a_plain_deck_of_the_signoff_files():
+    text = measure.TRIM_DECK.read_text()
+    assert "$SIGNOFF_HEADER" in text and "$SIGNOFF_NETLIST" in text and "stimulus.inc" in text
 
 
 def test_trim_without_the_signoff_environment_fails(tmp_path, monkeypatch):
