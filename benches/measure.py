@@ -25,7 +25,7 @@ SPAN_TOLERANCE = 1e-9
 
 SUPPLY_LOW, SUPPLY_HIGH = 1.62, 1.98
 TEMPERATURES = {"m40": -40, "0": 0, "27": 27, "85": 85, "125": 125}
-TUNE_STEPS = ["m300", "m200", "m100", "0", "p100", "p200", "p300"]
+TUNE_CORE_MV = [-300, -200, -100, 0, 100, 200, 300]
 
 # Largest fall of frequency from one tuning step to the next that still counts as flat, in percent.
 # Where the steering is full the frequency stays put, and a settled clock measured over 100 ns
@@ -341,7 +341,10 @@ def tune_windows(folder):
         if not match:
             raise MeasureError(f"window {name} is not a tuning step")
         steps[int(match[1])] = window
-    return dict(sorted(steps.items()))
+    steps = dict(sorted(steps.items()))
+    if steps and list(steps) != list(range(min(steps), max(steps) + 1, 100)):
+        raise MeasureError(f"the steps {', '.join(map(step_name, steps))} are not every 0.1 V")
+    return steps
 
 
 def step_clock(folder, window):
@@ -362,7 +365,7 @@ def measure_tune(folder):
     """A step where the clock stops is a result, not a fault of the bench: it has no frequency, reads
     as 0 Hz for the whole range, and leaves out the figures that need it."""
     steps = tune_windows(folder)
-    core = [-300, -200, -100, 0, 100, 200, 300]
+    core = TUNE_CORE_MV
     if absent := [step_name(millivolts) for millivolts in core if millivolts not in steps]:
         raise MeasureError(f"no window for the steps {', '.join(absent)}")
     found, runs = {}, {}

@@ -116,6 +116,16 @@ def test_drift_is_the_largest_signed_deviation(tmp_path, frequencies, drift):
     assert figures["f_m40_mhz"] == pytest.approx(frequencies["m40"] / 1e6, rel=1e-6)
 
 
+def test_drift_prints_the_frequency_at_every_temperature(tmp_path):
+    frequencies = {"m40": 96e6, "0": 98e6, "27": 100e6, "85": 103e6, "125": 107e6}
+    frequency_runs(tmp_path, frequencies, "temp")
+    code, figures, _ = run("drift", tmp_path)
+    assert code == 0
+    for name, frequency in frequencies.items():
+        assert figures[f"f_{name}_mhz"] == pytest.approx(frequency / 1e6, rel=1e-6)
+    assert figures["drift_pct"] == pytest.approx(7.0, abs=1e-3)
+
+
 def test_drift_without_a_temperature_fails(tmp_path):
     frequency_runs(tmp_path, {"m40": 96e6, "0": 99e6, "27": 100e6, "85": 101e6}, "temp")
     code, figures, error = run("drift", tmp_path)
@@ -226,6 +236,13 @@ def test_tune_without_a_step_of_0_3_v_fails(tmp_path):
     code, figures, error = run("tune", tmp_path)
     assert code != 0 and not figures
     assert "p300" in error
+
+
+def test_tune_with_a_step_left_out_fails(tmp_path):
+    staircase(tmp_path, {millivolts: 100e6 + 40e3 * millivolts for millivolts in WHOLE if millivolts != -600})
+    code, figures, error = run("tune", tmp_path)
+    assert code != 0 and not figures
+    assert "0.1 V" in error
 
 
 def test_tune_with_a_stray_window_fails(tmp_path):
