@@ -17,8 +17,8 @@ xsb xb vbc yb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58
 xbb yb vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * loads
-xra vdd outp vss sky130_fd_pr__res_high_po w=1 l=14
-xrb vdd outn vss sky130_fd_pr__res_high_po w=1 l=14
+xra vdd outp vss sky130_fd_pr__res_high_po_1p41 l=20.3
+xrb vdd outn vss sky130_fd_pr__res_high_po_1p41 l=20.3
 
 * clamps, gate one shifter drop below the drain
 * wide: moderate inversion, stiff enough at 2I and soft enough at balance
@@ -32,15 +32,16 @@ xfa vdd outp ga ga sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd
 xla ga vbl vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfb vdd outn gb gb sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlb gb vbl vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* second follower sinks, on the timing-source bias
+xna ga vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb gb vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* drain to clamp gate
+xcca outp ga sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xccb outn gb sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * hold: en low ties xa to vdd so that side b always conducts first
 xha xa en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * matching dummy on xb, always off
 xhb xb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* estimated wire loads
-cwa xa vss 10f
-cwb xb vss 10f
-cwp outp vss 5f
-cwn outn vss 5f
 .ends hogback_core
