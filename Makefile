@@ -3,7 +3,9 @@ CONFIG ?= signoff/hogback.toml
 JOBS ?=
 CORES := $(if $(JOBS),-j $(JOBS))
 
-.PHONY: sim unit test
+.PHONY: sim unit test layout layout-png
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
 # whole oscillator at typical, no mismatch
 sim:
@@ -12,9 +14,20 @@ sim:
 unit:
 	python3 -m pytest tests
 
+# Magic stays at its prompt after a script error and still exits 0, so the check is that the GDS
+# was written again.
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/hogback_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hogback_core.tcl </dev/null 2>&1 | tee build/layout/magic.log
+	@test -s build/layout/hogback_core.gds || { echo "layout: no build/layout/hogback_core.gds"; exit 1; }
+
+layout-png: layout
+	$(PYTHON_EXE) layout/layout_png.py build/layout/hogback_core.gds doc/hogback_core_layout.png
+
 # The verdict is read from the last line, so that SIGNOFF FAIL, SIGNOFF ERROR and a crash with no
 # verdict all fail here.
-test: unit
+test: unit layout
 	@mkdir -p build
 	signoff run $(CONFIG) $(CORES) 2>&1 | tee build/signoff_run.log
 	@echo "Pending (signoff/pending):"
