@@ -46,9 +46,4 @@ xha xa en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.5
 * matching dummy on xb, always off
 xhb xb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wire loads
-cwa xa vss 10f
-cwb xb vss 10f
-cwp outp vss 5f
-cwn outn vss 5f
 .ends hogback_core
