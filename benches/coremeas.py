@@ -136,6 +136,27 @@ def measure_flip(folder):
     }
 
 
+TRACK_CASES = ["tune_up", "tune_down", "code_0", "code_15"]
+
+
+def tracking_error_pct(path):
+    """Flip voltage of the core against the replica's Vflip in one run, in percent."""
+    time, c = read_columns(path, ["v(xvco.xa)", "v(xvco.xb)", "v(xvco.outp)", "v(xvco.outn)",
+                                  "v(xvco.xref.s1)", "v(xvco.xref.s2)"])
+    events = flips(time, c["v(xvco.outp)"], c["v(xvco.outn)"])
+    flip = flip_voltage(time, c["v(xvco.xa)"] - c["v(xvco.xb)"], events)
+    reference = float(np.mean(c["v(xvco.xref.s1)"] - c["v(xvco.xref.s2)"]))
+    if reference <= 0:
+        raise MeasureError(f"{path}: the replica's Vflip is not positive")
+    return 100 * (flip - reference) / reference
+
+
+def measure_track(folder):
+    figures = {f"{case}_error_pct": tracking_error_pct(folder / f"track_{case}.txt") for case in TRACK_CASES}
+    figures["worst_error_pct"] = float(worst_from_centre(list(figures.values()), 0.0))
+    return figures
+
+
 def measure_loop(folder):
     time, c = read_columns(folder / "ref_loop.txt", ["vg_base", "vg_step"])
     step_time = float((folder / "step_time.txt").read_text().split()[0]) if (folder / "step_time.txt").is_file() else None
@@ -143,6 +164,44 @@ def measure_loop(folder):
         raise MeasureError("step_time.txt is missing")
     margin, overshoot = phase_margin(time, c["vg_step"] - c["vg_base"], step_time)
     return {"phase_margin_deg": margin, "overshoot_pct": 100 * overshoot}
+
+
+# swing loop: enable at 50 ns, start-up judged 1 us later against the mean from 1.3 to 1.5 us
+SWING_START = (1.05e-6, 1.3e-6, 1.5e-6)
+
+
+def loop_margin(frequency, gain):
+    """Phase margin in degrees and crossover frequency of a loop gain given as complex values
+    over rising frequency. The phase is unwrapped from the lowest frequency, where the gain
+    of a negative-feedback loop must be large and near 0 degrees."""
+    frequency = np.asarray(frequency)
+    gain = np.asarray(gain)
+    magnitude = np.abs(gain)
+    if len(frequency) < 10 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("the ac sweep is too short or not rising")
+    if magnitude[0] <= 1:
+        raise MeasureError(f"the loop gain at {frequency[0]:.3g} Hz is {magnitude[0]:.3g}, not above 1")
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) > 45:
+        raise MeasureError(f"the loop gain starts at {phase[0]:.1f} degrees: not a negative-feedback loop")
+    below = np.where(magnitude < 1)[0]
+    if len(below) == 0:
+        raise MeasureError("the loop gain never falls below 1")
+    k = below[0]
+    # crossover by interpolation in log magnitude against log frequency
+    fraction = math.log(magnitude[k - 1]) / (math.log(magnitude[k - 1]) - math.log(magnitude[k]))
+    crossover = math.exp(math.log(frequency[k - 1]) + fraction * (math.log(frequency[k]) - math.log(frequency[k - 1])))
+    phase_at = phase[k - 1] + fraction * (phase[k] - phase[k - 1])
+    return 180.0 + phase_at, crossover
+
+
+def measure_swing_loop(folder):
+    frequency, c = read_columns(folder / "swing_ac.txt", ["gain_re", "gain_im"])
+    margin, crossover = loop_margin(frequency, c["gain_re"] + 1j * c["gain_im"])
+    time, start = read_columns(folder / "swing_start.txt", ["vflip"])
+    error, final = settled_error(time, start["vflip"], *SWING_START)
+    return {"phase_margin_deg": margin, "crossover_mhz": crossover / 1e6, "start_error_pct": error,
+            "vflip_v": final, "starts": int(error < START_LIMIT_PCT)}
 
 
 def settled_error(time, values, instant, final_start, final_stop):
@@ -231,7 +290,7 @@ def measure_jitter(folder):
     return {"period_ps": 1e12 * math.sqrt(2) * half, "timing_current_ua": 1e6 * abs(float(op["itiming"][0]))}
 
 
-MODES = {"flip": measure_flip, "jitter": measure_jitter, "loop": measure_loop, "ref_start": measure_ref_start, "ref_temp": measure_ref_temp}
+MODES = {"flip": measure_flip, "swing_loop": measure_swing_loop, "track": measure_track, "jitter": measure_jitter, "loop": measure_loop, "ref_start": measure_ref_start, "ref_temp": measure_ref_temp}
 
 
 def main(argv=None):

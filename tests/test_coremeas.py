@@ -235,3 +235,88 @@ def test_table_with_a_nan_fails(tmp_path):
           first="temp-sweep")
     with pytest.raises(coremeas.MeasureError, match="finite"):
         coremeas.measure_ref_temp(tmp_path)
+
+
+def two_pole_gain(frequency, dc, first, second):
+    s = 2j * math.pi * np.asarray(frequency)
+    return dc / ((1 + s / (2 * math.pi * first)) * (1 + s / (2 * math.pi * second)))
+
+
+def expected_margin(dc, first, second):
+    frequency = np.logspace(3, 10, 200001)
+    gain = two_pole_gain(frequency, dc, first, second)
+    k = np.argmax(np.abs(gain) < 1)
+    return 180 + math.degrees(np.angle(gain[k])), frequency[k]
+
+
+@pytest.mark.parametrize("second", [3e6, 10e6, 100e6])
+def test_loop_margin_of_a_known_two_pole_loop(second):
+    frequency = np.logspace(3, 10, 281)
+    margin, crossover = coremeas.loop_margin(frequency, two_pole_gain(frequency, 1000, 1e4, second))
+    want_margin, want_crossover = expected_margin(1000, 1e4, second)
+    assert margin == pytest.approx(want_margin, abs=1.0)
+    assert crossover == pytest.approx(want_crossover, rel=0.03)
+
+
+def test_loop_margin_rejects_positive_feedback_and_a_gain_that_never_crosses():
+    frequency = np.logspace(3, 10, 281)
+    with pytest.raises(coremeas.MeasureError):
+        coremeas.loop_margin(frequency, -two_pole_gain(frequency, 1000, 1e4, 1e7))
+    with pytest.raises(coremeas.MeasureError):
+        coremeas.loop_margin(frequency, two_pole_gain(frequency, 0.5, 1e4, 1e7))
+    with pytest.raises(coremeas.MeasureError):
+        coremeas.loop_margin(frequency[:5], two_pole_gain(frequency[:5], 1000, 1e4, 1e7))
+
+
+def swing_files(path, second=1e7, final=0.2, late=0.0):
+    frequency = np.logspace(3, 10, 281)
+    gain = two_pole_gain(frequency, 1000, 1e4, second)
+    write(path / "swing_ac.txt", {"frequency": frequency, "gain_re": gain.real, "gain_im": gain.imag}, first="frequency")
+    time = np.arange(0, 1.5e-6 + 0.5e-9, 1e-9)
+    vflip = np.where(time < 50e-9, 0.0, final * (1 - np.exp(-(time - 50e-9) / 100e-9)))
+    vflip = vflip + np.where((time > 1.0e-6) & (time < 1.1e-6), late, 0.0)
+    write(path / "swing_start.txt", {"time": time, "vflip": vflip})
+
+
+def test_swing_loop_figures(tmp_path):
+    swing_files(tmp_path)
+    figures = coremeas.measure_swing_loop(tmp_path)
+    assert figures["phase_margin_deg"] == pytest.approx(expected_margin(1000, 1e4, 1e7)[0], abs=1.0)
+    assert figures["starts"] == 1
+    assert figures["vflip_v"] == pytest.approx(0.2, rel=1e-3)
+
+
+def test_swing_loop_late_start_does_not_start(tmp_path):
+    swing_files(tmp_path, late=0.01)
+    assert coremeas.measure_swing_loop(tmp_path)["starts"] == 0
+
+
+def test_swing_loop_missing_ac_fails(tmp_path, capsys):
+    swing_files(tmp_path)
+    (tmp_path / "swing_ac.txt").unlink()
+    assert coremeas.main(["swing_loop", "--folder", str(tmp_path)]) == 1
+    assert "=" not in capsys.readouterr().out
+
+
+def track_file(path, flip, reference):
+    time, columns = core_waves(flip=flip, reference=reference)
+    keep = {name: columns[name] for name in ["v(xvco.xa)", "v(xvco.xb)", "v(xvco.outp)", "v(xvco.outn)",
+                                             "v(xvco.xref.s1)", "v(xvco.xref.s2)"]}
+    write(path, {"time": time, **keep})
+
+
+@pytest.mark.parametrize("up, down, worst", [(0.211, 0.19, 5.5), (0.189, 0.21, -5.5)])
+def test_tracking_takes_the_worst_case_with_its_sign(tmp_path, up, down, worst):
+    track_file(tmp_path / "track_tune_up.txt", up, 0.2)
+    track_file(tmp_path / "track_tune_down.txt", down, 0.2)
+    track_file(tmp_path / "track_code_0.txt", 0.201, 0.2)
+    track_file(tmp_path / "track_code_15.txt", 0.2, 0.2)
+    figures = coremeas.measure_track(tmp_path)
+    assert figures["tune_up_error_pct"] == pytest.approx(100 * (up - 0.2) / 0.2, abs=0.3)
+    assert figures["worst_error_pct"] == pytest.approx(worst, abs=0.3)
+
+
+def test_tracking_with_a_case_missing_fails(tmp_path, capsys):
+    track_file(tmp_path / "track_tune_up.txt", 0.2, 0.2)
+    assert coremeas.main(["track", "--folder", str(tmp_path)]) == 1
+    assert "=" not in capsys.readouterr().out
