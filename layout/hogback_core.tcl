@@ -9,22 +9,24 @@ set cascode_w 4
 set cascode_l 0.5
 set tail_w 8
 set tail_l 1
-set load_l 20.3
+set load_l 19.3
 set clamp_w 48
-set clamp_l 0.25
+set clamp_l 0.35
 set clamp_nf 8
-set follower_w 2
-set follower_l 0.5
-set sink_w 4
-set sink_l 1
-set sink2_w 2
-set sink2_l 1
+set follower_w 16
+set follower_l 1
+set follower_nf 2
+set floor_w 6
+set floor_l 1
+set shift_l 12
+set loop_w 8
+set loop_l 1
 set hold_w 1
 set hold_l 0.15
-set timing_cap_w 21.8
-set timing_cap_l 21.8
-set coupling_cap_w 6
-set coupling_cap_l 6
+set timing_cap_w 18.5
+set timing_cap_l 18.5
+set coupling_cap_w 20
+set coupling_cap_l 20
 
 # placement
 set unit_gap 0.6
@@ -456,14 +458,15 @@ lassign [pair_of xc $pfet [expr {double($clamp_w) / $clamp_nf}] $clamp_l $clamp_
 
 # followers: each in its own p-well over deep n-well, ringed by an n-well tap at vdd
 set y [expr {$y + $well_gap}]
-lassign [row_size $lvt $follower_w $follower_l 1 $ring_bottom] a b c d
+set follower_finger [expr {double($follower_w) / $follower_nf}]
+lassign [row_size $lvt $follower_finger $follower_l $follower_nf $ring_bottom] a b c d
 set well_hx [expr {($c - $a) / 2.0 + 0.6 + 0.715}]
 set well_hy [expr {($d - $b) / 2.0 + 0.6 + 0.715}]
 set well_edge [expr {0.315 + 0.4}]
 set follower_x [expr {3.2 + $well_hx + 0.315}]
 set follower_y [expr {$y + $well_hy + $well_edge}]
-set xfa [mosfet xfa $lvt $follower_w $follower_l 1 [expr {-$follower_x - ($a + $c) / 2.0}] [expr {$follower_y - ($b + $d) / 2.0}] $ring_bottom]
-set xfb [mosfet xfb $lvt $follower_w $follower_l 1 [expr {$follower_x - ($a + $c) / 2.0}] [expr {$follower_y - ($b + $d) / 2.0}] $ring_bottom]
+set xfa [mosfet xfa $lvt $follower_finger $follower_l $follower_nf [expr {-$follower_x - ($a + $c) / 2.0}] [expr {$follower_y - ($b + $d) / 2.0}] $ring_bottom]
+set xfb [mosfet xfb $lvt $follower_finger $follower_l $follower_nf [expr {$follower_x - ($a + $c) / 2.0}] [expr {$follower_y - ($b + $d) / 2.0}] $ring_bottom]
 set well_params [dict merge $sky130::ruleset [dict create \
     plus_diff_type nsd plus_contact_type nsc sub_type space guard_sub_type nwell \
     guard_sub_surround 0.63 full_metal 1 viagt 100 viagb 0 viagl 0 viagr 0 \
@@ -477,43 +480,54 @@ foreach sx {-1 1} {
 }
 set y [expr {$follower_y + $well_hy + $well_edge + $well_gap}]
 
-lassign [pair_of xl $nfet $sink_w $sink_l 1 $ring_bottom $y] xla xlb y
-set y [expr {$y + $row_gap}]
-lassign [pair_of xn $nfet $sink2_w $sink2_l 1 $ring_bottom $y] xna xnb y
+# shift resistors, outside the follower wells
+lassign [make_cell sky130_fd_pr__res_high_po_1p41 [list l $shift_l]] q_cell q_shapes
+lassign [extent $q_shapes] a b c d
+set q_x [expr {$follower_x + $well_hx + 0.315 + $well_gap - $a}]
+set q_y [expr {$follower_y - ($b + $d) / 2.0}]
+set q_edge [expr {$q_x + $c}]
+place xqa $q_cell [expr {-$q_x}] $q_y
+place xqb $q_cell $q_x $q_y
+
+lassign [pair_of xfl $nfet $floor_w $floor_l 1 $ring_bottom $y] xfla xflb y
 set y [expr {$y + $row_gap}]
 
-# coupling capacitors, drain to clamp gate
+lassign [pair_of xll $nfet $loop_w $loop_l 1 $ring_bottom $y] xlla xllb y
+set y [expr {$y + $row_gap}]
+
+# drain MIMs, drain to clamp gate
 lassign [make_cell sky130_fd_pr__cap_mim_m3_1 [list w $coupling_cap_w l $coupling_cap_l]] cc_cell cc_shapes
 set cc_m3 [lindex [merge [dict get $cc_shapes metal3]] 0]
 set cc_top [lindex [lsort -real -index 2 [merge [dict get $cc_shapes metal4]]] 0]
 set cc_x [expr {3.0 - [lindex $cc_m3 0]}]
 set cc_y [expr {$y + 1.0 - [lindex $cc_m3 1]}]
-place xcca $cc_cell [expr {-$cc_x}] $cc_y
-place xccb $cc_cell $cc_x $cc_y 1
+place xma_g $cc_cell [expr {-$cc_x}] $cc_y
+place xmb_g $cc_cell $cc_x $cc_y 1
 set y [expr {$cc_y + [lindex $cc_m3 3] + 1.5}]
 set bus_y $y
 
 # trunks, outside every row but the timing capacitor
 set edge 0
-foreach dev [concat $tails $cascodes $pairs [list $xha $xca $xla $xna]] {
+foreach dev [concat $tails $cascodes $pairs [list $xha $xca $xfla $xlla]] {
     set edge [expr {max($edge, [half_width $dev])}]
 }
 set edge [expr {max($edge, $follower_x + $well_hx + $well_edge)}]
+set edge [expr {max($edge, $q_edge + 1.0)}]
 set edge [expr {max($edge, $cc_x + [lindex $cc_m3 2] + 2.0)}]
 set edge [expr {$edge + 1.0}]
 dict set trunk_x xa,left -0.6
 dict set trunk_x xb,right 0.6
 set i 0
-foreach net {ya ga vbc vbn vbl en vss vdd outp} {
+foreach net {ya ga fa vbc vbn vbl en vss vdd outp} {
     dict set trunk_x $net,left [expr {-$edge - $i * $trunk_pitch}]
     incr i
 }
 set i 0
-foreach net {yb gb vbc vbn vbl en vss vdd outn} {
+foreach net {yb gb fb vbc vbn vbl en vss vdd outn} {
     dict set trunk_x $net,right [expr {$edge + $i * $trunk_pitch}]
     incr i
 }
-set outer [expr {$edge + 8 * $trunk_pitch}]
+set outer [expr {$edge + 9 * $trunk_pitch}]
 
 # loads, beside the trunks; the top head reaches the supply bus
 lassign [make_cell sky130_fd_pr__res_high_po_1p41 [list l $load_l]] r_cell r_shapes
@@ -612,20 +626,31 @@ foreach side {left right} {
 # clamps, followers and their sinks
 hook $xca left outp vdd ga vdd
 hook $xcb right outn vdd gb vdd
-hook $xfa left vdd ga outp ga
-hook $xfb right vdd gb outn gb
+hook $xfa left fa vdd outp fa
+hook $xfb right fb vdd outn fb
 foreach side {left right} sx {-1 1} {
     set x [expr {$sx * ($follower_x - $well_hx + 0.6)}]
     set yt [expr {$follower_y + $well_hy}]
     via1 $x $yt h
     link vdd $side $x $yt
 }
-hook $xla left ga vss vbl vss
-hook $xlb right gb vss vbl vss
-hook $xna left ga vss vbn vss
-hook $xnb right gb vss vbn vss
+hook $xfla left fa vss vbn vss
+hook $xflb right fb vss vbn vss
+hook $xlla left ga vss vbl vss
+hook $xllb right gb vss vbl vss
 
-# coupling capacitors: bottom plate on the clamp gate, top plate on the drain
+# shift resistors, follower source at the bottom head
+foreach side {left right} sx {-1 1} source {fa fb} gate {ga gb} {
+    set pads [lsort -real -index 1 [merge [dict get $q_shapes metal1]]]
+    set low [shift [lindex $pads 0] [expr {$sx * $q_x}] $q_y]
+    set high [shift [lindex $pads end] [expr {$sx * $q_x}] $q_y]
+    via1 [cx $low] [cy $low]
+    link $source $side [cx $low] [cy $low]
+    via1 [cx $high] [cy $high]
+    link $gate $side [cx $high] [cy $high]
+}
+
+# drain MIMs: bottom plate on the clamp gate, top plate on the drain
 foreach side {left right} sx {-1 1} gate {ga gb} drain {outp outn} {
     set flip [expr {$sx > 0}]
     set p3 [shift $cc_m3 [expr {$sx * $cc_x}] $cc_y $flip]
