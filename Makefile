@@ -25,13 +25,22 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) layout/layout_png.py build/layout/hogback_core.gds doc/hogback_core_layout.png
 
-# The verdict is read from the last line, so that SIGNOFF FAIL, SIGNOFF ERROR and a crash with no
-# verdict all fail here.
+# Both configurations run, the models one and the drawn core's. Each verdict is read from the last
+# line of its log, so that SIGNOFF FAIL, SIGNOFF ERROR and a crash with no verdict all fail here.
+SIGNOFF_CONFIGS := signoff/hogback.toml signoff/hogback_core.toml
+
 test: unit layout
 	@mkdir -p build
-	signoff run $(CONFIG) $(CORES) 2>&1 | tee build/signoff_run.log
+	@for config in $(SIGNOFF_CONFIGS); do \
+		signoff run $$config $(CORES) 2>&1 | tee build/signoff_run_$$(basename $$config .toml).log; \
+	done
 	@echo "Pending (signoff/pending):"
 	@if [ -f signoff/pending ]; then cat signoff/pending; else echo "no signoff/pending"; fi
-	@verdict=$$(grep -v '^[[:space:]]*$$' build/signoff_run.log | tail -n 1); \
-	if [[ "$$verdict" =~ ^SIGNOFF\ (PASS|OPEN)(\ |$$) ]]; then echo "verdict: $$verdict"; \
-	else echo "verdict: $${verdict:-none}, so the check fails"; exit 1; fi
+	@status=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
+		log=build/signoff_run_$$(basename $$config .toml).log; \
+		verdict=$$(grep -v '^[[:space:]]*$$' $$log | tail -n 1); \
+		if [[ "$$verdict" =~ ^SIGNOFF\ (PASS|OPEN)(\ |$$) ]]; then echo "$$config verdict: $$verdict"; \
+		else echo "$$config verdict: $${verdict:-none}, so the check fails"; status=1; fi; \
+	done; \
+	exit $$status

@@ -79,7 +79,7 @@ The blocks are `spice/hogback_core.spice`, `hogback_tune.spice`, `hogback_ref.sp
 The project needs the `signoff` command, which runs the benches at the three corners and holds every figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is listed in `signoff/pending`; that list also names the parts not built yet.
 
 - `make sim` runs the whole oscillator once at typical and prints its frequency, duty and supply current.
-- `make test` runs the tests of the measurement code, then `signoff run signoff/hogback.toml` whole, prints `signoff/pending`, and fails on SIGNOFF FAIL or SIGNOFF ERROR.
+- `make test` runs the tests of the measurement code, draws the core, then runs `signoff run` whole on `signoff/hogback.toml` and on `signoff/hogback_core.toml`, prints `signoff/pending`, and fails unless both verdicts are SIGNOFF PASS or SIGNOFF OPEN.
 - `.ci/run` installs what the checks use and runs `make test`.
 
 The design review's cases and the benches that cover them are in `doc/design_review.rst`, and the failures met while designing are in `doc/design_notes.md`.
