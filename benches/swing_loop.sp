@@ -2,7 +2,7 @@ hogback swing loop: loop gain opened at vbl, and start-up after enable
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 vsupply vdd 0 {vdd}
-ven en 0 pwl(0 0 50n 0 50.1n {vdd})
+ven en 0 dc {vdd} pwl(0 0 50n 0 50.1n {vdd})
 vtrim3 trim3 0 {vdd}
 vtrim2 trim2 0 0
 vtrim1 trim1 0 0

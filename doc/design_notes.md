@@ -8,11 +8,19 @@ Failures met while designing the blocks, each with its cause and the fix. Figure
 
 **Clamp stiffness against balanced gain.** A pfet clamp at 280 µA runs in moderate to strong inversion, so the swing grows by about 0.13 V per unit of ln(I) and Vflip follows the current with an exponent near 0.45. A stiffer, wider clamp lowers the balanced loop gain and loads the follower. We kept the clamp at 48/0.25 and gave the tuning stage more current instead (see Tuning). Larger clamps with a bootstrap capacitor or a cross-coupled pfet pair were tried in scratch runs: the cross pair raised the balanced gain to about 4.5 but did not stiffen the swing.
 
-**Clamp level over temperature.** The clamp's |Vt| falls faster with temperature than the lvt follower's Vgs, so the swing goes from 0.45 V (slow, cold) to about 0.25 V at 125 °C and lower at fast. At fast and hot the flip voltage falls below 0.1 V and the reference collapses. This is open; it fails the drift, fast-corner and balanced-gain rows.
+**Clamp level over temperature.** The clamp's |Vt| falls faster with temperature than the lvt follower's Vgs, so the swing went from 0.45 V (slow, cold) to about 0.25 V at 125 °C and lower at fast, and the reference collapsed at fast. Scratch operating points of the clamp, follower and load alone showed that with a fixed follower current no sizing holds the swing. Fix: the swing loop. The follower (16/1, body at source) has a 30 µA floor on vbn, and a sink on vbl pulls its current through a 3 kΩ shift resistor to the clamp gate. A 48/0.35 clamp (L up from 0.25) lifts the swing at zero loop current to at least 0.44 V at every hot corner, so the loop's range covers 0.3 V from hot fast to cold slow.
 
 **After the bias-line cascodes the drift is worst at 85 °C.** After the line cascodes and the recentred R (see the supply note under Reference) the tt drift went from −27.2% to −37.4% in the full runs: 100.4 MHz at 27 °C, 62.9 at 85 °C and 108.2 at 125 °C (drift bench, clean-clone CI run of 2026-12-24), with 89.0 MHz at 60 °C and 75.2 at 100 °C from scratch runs of the same deck at tt, one temperature each, counted over 500 to 700 ns. The capacitor's peak-to-peak voltage falls from 0.34 V at 27 °C to 0.14 V at 85 °C and 0.064 V at 125 °C, and at 85 °C the reference is still settling in the measurement window (vbn 4 mV lower every 100 ns at 400 ns). The cascodes were kept, since they bring the supply row within limits at tt and slow; the drift stays open with the clamp-level note above.
 
 **A loop that held the replica swing at 1.75 Vflip ran away.** Vflip is itself the swing less the pair's step, so the target moved faster than the swing. Any such loop needs a target that depends on neither the swing nor the master current. Removed.
+
+**The swing loop's target node ran out of headroom.** With a 4/1 lvt pfet diode the target nodes sat at 0.43 V at slow and 1.62 V, and with Vflip twice its target at start-up both nodes fell into the copy's triode region, so the error reached the amplifier compressed to 60 mV and vbl took 600 ns to cross its dead zone. Fix: an 8/1 diode (0.92 V at 27 °C), which leaves 0.58 V.
+
+**The swing loop rang, then crawled.** An undegenerated amplifier on a 1 pF integrator rang at about 7 MHz against the reference loop; 90 kΩ of degeneration made it stable but too slow to start; a larger zero resistor made it oscillate, because its proportional path crosses over above the reference loop. Fix: 7 kΩ degeneration, a 1.8 pF integrator with 19 kΩ in series and 200 fF at the output. Scratch transients settle within about 450 ns of enable at every corner.
+
+**The core's flip ran 10% above the replica's when hot.** Regeneration starts where the pair's gm equals the load's conductance, so the trip current is n·Ut/Rload and rises with temperature, while the replica's switching device took a line current that falls. At tt the error was 0 at −40 °C and +11% at 125 °C, and the frequency fell 5%. Raising the line current only traded the cold error for the hot one. Fix: a weak-inversion ΔVgs cell with a res_high_po_1p41 resistor biases the switching device. Scratch runs then gave the core's flip within 2% of the replica's at tt from −40 to 125 °C and at ff, and the frequency at tt within +0.2/−3.6% over temperature.
+
+**The ΔVgs cell could not start.** With no trip current the replica gives a negative Vflip and the reference sat at zero, and a trickle from vbn could never begin. A 0.42/20 trickle device also hit a model bin that fails its parameter check at ss. Fix: the reference's own start-up signal kicks the cell.
 
 ## Reference
 
@@ -32,7 +40,9 @@ Failures met while designing the blocks, each with its cause and the fix. Figure
 
 **Steered fraction too small at first (0.656).** Fix: L = 1 steering devices (lower Vt than L = 0.5 in this kit) and a smaller degeneration resistor.
 
-**Steered fraction falls with the trim code.** The steered current is set by (0.3 V − ΔVgs)/R and does not grow with the tail, so at code 15 the fraction is about 0.6. Open.
+**Steered fraction fell with the trim code.** The steered current is set by (0.3 V − ΔVgs)/R and does not grow with the tail, so at code 15 the fraction was about 0.55, which the block bench missed because it ran mid trim only. Fix: the bench steps the trim range and the degeneration is 700 Ω (5.73 µm wide). The fraction is now 0.94 to 0.98 at ±0.3 V (tune_block, tt).
+
+**Frequency fell from +0.6 to +0.9 V at slow, 1.05 V common mode.** The vtune_p device sits in triode for most of the period, so its 0.7 pF of gate-channel capacitance loads the timing node. A MIM on vtune did not help. Fix: 40/0.5 steering devices, a quarter of the gate area. A residual fall of 0.6% between +0.6 and +0.9 V remains in scratch runs on the old core.
 
 **Timing-node headroom at 1.62 V.** The vtune common mode is fixed while the timing node's low point follows vdd, so at 1.62 V the steering device keeps only tens of millivolts. Open (second review, case 3).
 
@@ -50,3 +60,8 @@ Failures met while designing the blocks, each with its cause and the fix. Figure
 - The make target first wanted the verdict line to be exactly `SIGNOFF PASS`; the real line carries more text. It now checks the start of the line.
 - The jitter estimate (28 ps at tt against the 5 ps stretch row) is dominated by the reference: the replica's follower and switching device and the bias-line diodes, inside the reference loop's bandwidth. A 100 kohm, 1 pF filter on vbn, vbc and vbt at the core and the tuning stage cut it only to 26 ps and slowed the start-up past 1% at 1 us, so it was not kept. Open.
 - The reference's temperature bench first stopped with an error when the voltage across R left the replica's Vflip by more than 2%, which also withheld the replica swing figure. That check is now the row reference_holds_vflip; it fails at every corner because the replica alone collapses when hot (5852% at tt in the clean-clone CI run of 2026-12-24).
+
+## Trim
+
+**The 16-code table stepped 9% at code 3 to 4.** The second stage's legs were not binary against the first stage's. Fix: the first stage is the ratio copy into a diode of 28.5 units less n (trim0 and trim1 switch one and two units off), so the lines scale as 1/(28.5 − n) in steps of 3.6 to 3.9%, and the second stage has legs of 0.161, 0.348 and 0.056 (trim2 and trim3 in series for the last) for 1.161^m. The whole range is 1.75.
+
