@@ -224,10 +224,17 @@ START_CHECKS = {
 }
 START_LIMIT_PCT = 1.0
 
+# master current (as the voltage across R) below which the reference has not started
+NO_CURRENT = 1e-6
+
 
 def measure_ref_start(folder):
     figures = {}
     time, c = read_columns(folder / "ref_start_enable.txt", ["imaster"])
+    window = (time >= START_CHECKS["enable_error_pct"][1]) & (time <= START_CHECKS["enable_error_pct"][2])
+    if np.count_nonzero(window) >= 3 and abs(float(np.mean(c["imaster"][window]))) < NO_CURRENT:
+        # a reference that stays at zero current is a measured failure to start, not a broken run
+        return {"enable_error_pct": 100.0, "pulse_error_pct": 100.0, "ramp_error_pct": 100.0, "starts": 0}
     finals = []
     for name, (instant, start, stop) in START_CHECKS.items():
         figures[name], final = settled_error(time, c["imaster"], instant, start, stop)

@@ -159,8 +159,17 @@ def test_reference_late_or_stuck_does_not_start(tmp_path, late, ramp_final, star
     assert coremeas.measure_ref_start(tmp_path)["starts"] == starts
 
 
-def test_reference_that_never_starts_fails(tmp_path):
+def test_reference_that_never_starts_does_not_start(tmp_path):
     start_waves(tmp_path, enable_final=0.0)
+    figures = coremeas.measure_ref_start(tmp_path)
+    assert figures["starts"] == 0
+    assert figures["enable_error_pct"] == 100.0
+
+
+def test_reference_start_with_a_short_enable_run_fails(tmp_path):
+    start_waves(tmp_path)
+    lines = (tmp_path / "ref_start_enable.txt").read_text().splitlines()
+    (tmp_path / "ref_start_enable.txt").write_text("\n".join(lines[:400]) + "\n")
     with pytest.raises(coremeas.MeasureError):
         coremeas.measure_ref_start(tmp_path)
 
