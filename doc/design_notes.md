@@ -65,3 +65,19 @@ Failures met while designing the blocks, each with its cause and the fix. Figure
 
 **The 16-code table stepped 9% at code 3 to 4.** The second stage's legs were not binary against the first stage's. Fix: the first stage is the ratio copy into a diode of 28.5 units less n (trim0 and trim1 switch one and two units off), so the lines scale as 1/(28.5 − n) in steps of 3.6 to 3.9%, and the second stage has legs of 0.161, 0.348 and 0.056 (trim2 and trim3 in series for the last) for 1.161^m. The whole range is 1.75.
 
+
+## Layout
+
+The core is drawn by `layout/hogback_core.tcl` (run by `make layout`). Its first full check, `signoff run signoff/hogback_core.toml` on the working tree of 2026-12-24, passed DRC (KLayout deck and Magic's full rules), LVS and pex, and caught the planted single-orientation Cx. Figures from that run:
+
+| figure | value |
+| --- | --- |
+| core area (hogback_core.area_um2) | 10530 µm² |
+| wiring capacitance (hogback_core.wiring_fF) | 602.9 fF |
+| core_duty, extracted core, tt / slow / fast | 50.57 / 50.64 / 50.04 % |
+| frequency, extracted core, tt / slow / fast | 87.4 / 72.6 / 105.7 MHz |
+| frequency, schematic core, same bench, tt / slow / fast | 99.5 / 81.5 / 124.4 MHz |
+
+**The extracted core runs 12% slower than the schematic.** Deleting extracted capacitors from a copy of the tt deck located it: the drain and clamp-gate wiring (outp, outn, ga, gb) costs about 6.7%, and the timing nodes (67 fF between xa and xb, about 13 fF from each to vss) about 3.9%. The trim still reaches 100 MHz from the extracted core, but code 8 is no longer centred on the trim window. Open: Cx is to be reduced by about 12% and the script's Cx variable with it.
+
+**Magic's full DRC style changes the GDS output.** After `drc style drc(full)` a GDS written by Magic silently lost the resistor marker layer, and the resistors extracted as res_generic_po. The script writes the GDS first and sets `cif ostyle gdsii`.
