@@ -115,14 +115,22 @@ def phase_margin(time, response, step_time):
     return math.degrees(margin), overshoot
 
 
-def measure_flip(folder):
-    time, c = read_columns(folder / "core_flip.txt",
-                           ["v(xvco.xa)", "v(xvco.xb)", "v(xvco.outp)", "v(xvco.outn)",
-                            "v(xvco.xcore.ga)", "v(xvco.xref.s1)", "v(xvco.xref.s2)", "v(vdd)"])
+FLIP_COLUMNS = ["v(xvco.xa)", "v(xvco.xb)", "v(xvco.outp)", "v(xvco.outn)", "v(xvco.xref.s1)", "v(xvco.xref.s2)"]
+
+
+def flip_and_reference(time, c):
+    """The core's flip events, its mean flip voltage and the replica's mean Vflip."""
     events = flips(time, c["v(xvco.outp)"], c["v(xvco.outn)"])
-    vx = c["v(xvco.xa)"] - c["v(xvco.xb)"]
-    flip = flip_voltage(time, vx, events)
+    flip = flip_voltage(time, c["v(xvco.xa)"] - c["v(xvco.xb)"], events)
     reference = float(np.mean(c["v(xvco.xref.s1)"] - c["v(xvco.xref.s2)"]))
+    if reference <= 0:
+        raise MeasureError("the replica's Vflip is not positive")
+    return events, flip, reference
+
+
+def measure_flip(folder):
+    time, c = read_columns(folder / "core_flip.txt", FLIP_COLUMNS + ["v(xvco.xcore.ga)", "v(vdd)"])
+    events, flip, reference = flip_and_reference(time, c)
     vdd = float(np.mean(c["v(vdd)"]))
     on, off = drain_levels(time, c["v(xvco.outp)"], events)
     settle = gate_settling(time, c["v(xvco.outp)"], c["v(xvco.xcore.ga)"], events)
@@ -141,13 +149,7 @@ TRACK_CASES = ["tune_up", "tune_down", "code_0", "code_15"]
 
 def tracking_error_pct(path):
     """Flip voltage of the core against the replica's Vflip in one run, in percent."""
-    time, c = read_columns(path, ["v(xvco.xa)", "v(xvco.xb)", "v(xvco.outp)", "v(xvco.outn)",
-                                  "v(xvco.xref.s1)", "v(xvco.xref.s2)"])
-    events = flips(time, c["v(xvco.outp)"], c["v(xvco.outn)"])
-    flip = flip_voltage(time, c["v(xvco.xa)"] - c["v(xvco.xb)"], events)
-    reference = float(np.mean(c["v(xvco.xref.s1)"] - c["v(xvco.xref.s2)"]))
-    if reference <= 0:
-        raise MeasureError(f"{path}: the replica's Vflip is not positive")
+    _, flip, reference = flip_and_reference(*read_columns(path, FLIP_COLUMNS))
     return 100 * (flip - reference) / reference
 
 

@@ -410,6 +410,22 @@ proc row_bar {units key} {
     return [gate_bar $boxes]
 }
 
+# gate bar of a row to its bias trunk on the left
+proc gate_to {units net} {
+    set bar [row_bar $units top]
+    via1 [bar_end $bar left] [cy $bar] h
+    link $net left [bar_end $bar left] [cy $bar]
+}
+
+# substrate ring under a row to vss on both sides
+proc ring_to_vss {units} {
+    set bar [row_bar $units ring_bottom]
+    foreach side {left right} {
+        via1 [bar_end $bar $side] [cy $bar] h
+        link vss $side [bar_end $bar $side] [cy $bar]
+    }
+}
+
 # floorplan, bottom to top
 
 # timing capacitor: xcx1 on the left (top plate xa), xcx2 mirrored on the right (top plate xb)
@@ -576,14 +592,8 @@ track vss left $y0 [concat [pick $u a sources] [pick $u b sources]]
 link vss right [lindex [dict get [lindex $u 3] sources] end] $y0
 track ya left $y1 [pick $u a drains]
 track yb right $y2 [pick $u b drains]
-set bar [row_bar $u top]
-via1 [bar_end $bar left] [cy $bar] h
-link vbn left [bar_end $bar left] [cy $bar]
-set bar [row_bar $u ring_bottom]
-foreach side {left right} {
-    via1 [bar_end $bar $side] [cy $bar] h
-    link vss $side [bar_end $bar $side] [cy $bar]
-}
+gate_to $u vbn
+ring_to_vss $u
 
 set u $cascodes
 lassign [track_ys [dict get [lindex $u 0] y] [dict get [lindex $u 0] w] 4] y0 y1 y2 y3
@@ -591,14 +601,8 @@ track ya left $y0 [pick $u a sources]
 track yb right $y1 [pick $u b sources]
 track xa left $y2 [pick $u a drains]
 track xb right $y3 [pick $u b drains]
-set bar [row_bar $u top]
-via1 [bar_end $bar left] [cy $bar] h
-link vbc left [bar_end $bar left] [cy $bar]
-set bar [row_bar $u ring_bottom]
-foreach side {left right} {
-    via1 [bar_end $bar $side] [cy $bar] h
-    link vss $side [bar_end $bar $side] [cy $bar]
-}
+gate_to $u vbc
+ring_to_vss $u
 
 # cross-coupled pair: each unit's gate pads meet on a metal3 riser
 set u $pairs
@@ -617,11 +621,7 @@ track xa left $y0 [pick $u a sources]
 track xb right $y1 [pick $u b sources]
 track outp left $y2 [pick $u a drains] [dict get $risers b]
 track outn right $y3 [pick $u b drains] [dict get $risers a]
-set bar [row_bar $u ring_bottom]
-foreach side {left right} {
-    via1 [bar_end $bar $side] [cy $bar] h
-    link vss $side [bar_end $bar $side] [cy $bar]
-}
+ring_to_vss $u
 
 # clamps, followers and their sinks
 hook $xca left outp vdd ga vdd
