@@ -58,7 +58,7 @@ The project's own rows, from the same run:
 
 The rows not met are listed with their reasons in `signoff/pending`. The drawn core's own configuration (`signoff/hogback_core.toml`) ended SIGNOFF PASS in the same run: DRC, LVS and pex clean, core area 10530 µm², and core_duty met at every corner. The extracted core runs 12% slower than its schematic (87.4 against 99.5 MHz at tt), which is why code 8 sits below the trim window's centre.
 
-The last clean-clone CI run (every figure above identical to the run before it) took 39 min 3 s of wall time on 8 cores and ended SIGNOFF OPEN and SIGNOFF PASS, over the 25-minute budget that keeps a 2-core machine inside CI's 120-minute limit. Most of it is the 20-sample mismatch runs at three corners, the 16-code trim table and the ±0.9 V tuning staircases.
+The last clean-clone CI run (every figure above identical to the run before it) ended SIGNOFF OPEN for hogback and SIGNOFF PASS for hogback_core. It took 39 min 3 s of wall time on 8 cores, over the 25-minute budget that keeps a 2-core machine inside CI's 120-minute limit. Most of it is the 20-sample mismatch runs at three corners, the 16-code trim table and the ±0.9 V tuning staircases.
 
 ## Using it
 
