@@ -14,9 +14,6 @@ from measure import MeasureError, change_pct, crossings, read_table, worst_from_
 # The clamp gate has settled once it stays this close to its mid-half-period value
 SETTLE_BAND = 0.01
 
-# A step response whose overshoot is below this is taken as having none
-OVERSHOOT_FLOOR = 1e-3
-
 
 def read_columns(path, names):
     """The sweep variable and the named columns of a wrdata table, the sweep strictly increasing."""
@@ -95,26 +92,6 @@ def gate_settling(time, outp, gate, events, band=SETTLE_BAND):
     return float(worst)
 
 
-def phase_margin(time, response, step_time):
-    """Phase margin, in degrees, of a loop whose closed-loop step response is taken as second order.
-    The overshoot gives the damping and the damping gives the margin."""
-    after = time >= step_time
-    if np.count_nonzero(after) < 10:
-        raise MeasureError("no samples after the step")
-    tail = response[after]
-    final = float(np.mean(tail[-max(len(tail) // 10, 1):]))
-    if abs(final) < 1e-12:
-        raise MeasureError("the step left no response")
-    peak = float(np.max(tail / final))
-    overshoot = peak - 1.0
-    if overshoot <= OVERSHOOT_FLOOR:
-        overshoot = OVERSHOOT_FLOOR
-    logarithm = math.log(overshoot)
-    damping = -logarithm / math.sqrt(math.pi ** 2 + logarithm ** 2)
-    margin = math.atan(2 * damping / math.sqrt(math.sqrt(1 + 4 * damping ** 4) - 2 * damping ** 2))
-    return math.degrees(margin), overshoot
-
-
 FLIP_COLUMNS = ["v(xvco.xa)", "v(xvco.xb)", "v(xvco.outp)", "v(xvco.outn)", "v(xvco.xref.s1)", "v(xvco.xref.s2)"]
 
 
@@ -159,13 +136,25 @@ def measure_track(folder):
     return figures
 
 
+def injected_loop_gain(voltage_ratio, current_ratio):
+    """Loop gain from a voltage and a current injection at the same break (Tian's method).
+    voltage_ratio is -v(driver side)/v(load side) with the series source driven, current_ratio
+    is -i(driver side)/i(load side) with the shunt source driven."""
+    tv = np.asarray(voltage_ratio)
+    ti = np.asarray(current_ratio)
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
 def measure_loop(folder):
-    time, c = read_columns(folder / "ref_loop.txt", ["vg_base", "vg_step"])
-    step_time = float((folder / "step_time.txt").read_text().split()[0]) if (folder / "step_time.txt").is_file() else None
-    if step_time is None:
-        raise MeasureError("step_time.txt is missing")
-    margin, overshoot = phase_margin(time, c["vg_step"] - c["vg_base"], step_time)
-    return {"phase_margin_deg": margin, "overshoot_pct": 100 * overshoot}
+    frequency, v = read_columns(folder / "ref_loop_v.txt", ["tv_re", "tv_im"])
+    frequency_i, i = read_columns(folder / "ref_loop_i.txt", ["ti_re", "ti_im"])
+    if len(frequency) != len(frequency_i) or not np.allclose(frequency, frequency_i, rtol=1e-9):
+        raise MeasureError("the two injection runs do not share their frequencies")
+    # i(vopen) runs from the gates to the amplifier, against the driver side's own current
+    through = i["ti_re"] + 1j * i["ti_im"]
+    gain = injected_loop_gain(v["tv_re"] + 1j * v["tv_im"], through / (1 - through))
+    margin, crossover = loop_margin(frequency, gain)
+    return {"phase_margin_deg": margin, "crossover_mhz": crossover / 1e6}
 
 
 # swing loop: enable at 50 ns, start-up judged 1 us later against the mean from 1.3 to 1.5 us

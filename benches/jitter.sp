@@ -12,7 +12,7 @@ vtune_n_source tune_n_source 0 0.95
 rtune_p tune_p_source vtune_p 10k
 rtune_n tune_n_source vtune_n 10k
 
-xref vdd 0 en trim0 trim1 trim2 trim3 vbn vbc vbl vbt vbl hogback_ref
+xref vdd 0 en trim0 trim1 trim2 trim3 vbn vbc vbl vbt vbl vg vg hogback_ref
 xcore vdd 0 en vbn vbc vbl xa xb outp outn hogback_core
 xtune vdd 0 vtune_p vtune_n vbt xa xb hogback_tune
 

@@ -12,7 +12,7 @@ vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 
-xref vdd 0 en trim0 trim1 trim2 trim3 vbn vbc vbl vbt vbl hogback_ref
+xref vdd 0 en trim0 trim1 trim2 trim3 vbn vbc vbl vbt vbl vg vg hogback_ref
 
 * gate loads of the bias lines: core sources and replica, cascodes, tuning tails,
 * followers of the core and the buffer

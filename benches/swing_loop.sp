@@ -11,7 +11,7 @@ vtrim0 trim0 0 0
 * The amplifier's output and the line meet through vopen, which is a short at dc and in the
 * transient and injects the test signal in ac. The line side is gates alone, so the ratio
 * of the two sides is the loop gain.
-xref vdd 0 en trim0 trim1 trim2 trim3 vbn vbc vbl vbt vbl_amp hogback_ref
+xref vdd 0 en trim0 trim1 trim2 trim3 vbn vbc vbl vbt vbl_amp vg vg hogback_ref
 vopen vbl vbl_amp dc 0 ac 1
 
 * gate loads of the bias lines: core sources and replica, cascodes, tuning tails,

@@ -84,55 +84,6 @@ def test_a_core_that_does_not_switch_fails(tmp_path):
         coremeas.measure_flip(tmp_path)
 
 
-def second_order_step(time, step_time, margin_degrees, final=1e-3, natural=2 * math.pi * 30e6):
-    """Closed-loop step of a two-pole loop whose phase margin is given: find its damping first."""
-    low, high = 0.01, 2.0
-    for _ in range(60):
-        damping = (low + high) / 2
-        margin = math.degrees(math.atan(2 * damping / math.sqrt(math.sqrt(1 + 4 * damping ** 4) - 2 * damping ** 2)))
-        low, high = (damping, high) if margin < margin_degrees else (low, damping)
-    t = np.clip(time - step_time, 0, None)
-    if damping < 1:
-        damped = natural * math.sqrt(1 - damping ** 2)
-        shape = 1 - np.exp(-damping * natural * t) * (np.cos(damped * t) + damping / math.sqrt(1 - damping ** 2) * np.sin(damped * t))
-    else:
-        shape = 1 - np.exp(-natural * t) * (1 + natural * t)
-    return final * shape
-
-
-@pytest.mark.parametrize("margin", [45.0, 60.0, 70.0])
-def test_phase_margin_from_a_known_step(margin):
-    time = np.arange(0, 400e-9, 20e-12)
-    response = second_order_step(time, 100e-9, margin)
-    measured, _ = coremeas.phase_margin(time, response, 100e-9)
-    assert measured == pytest.approx(margin, abs=1.5)
-
-
-def test_phase_margin_ignores_the_sign_of_the_step():
-    time = np.arange(0, 400e-9, 20e-12)
-    response = -second_order_step(time, 100e-9, 50.0)
-    measured, _ = coremeas.phase_margin(time, response, 100e-9)
-    assert measured == pytest.approx(50.0, abs=1.5)
-
-
-def test_loop_reads_both_runs(tmp_path):
-    time = np.arange(500e-9, 900e-9, 20e-12)
-    base = 0.7 + 1e-4 * np.sin(2 * math.pi * 100e6 * time)
-    step = base + second_order_step(time, 621e-9, 55.0)
-    write(tmp_path / "ref_loop.txt", {"time": time, "vg_base": base, "vg_step": step})
-    (tmp_path / "step_time.txt").write_text("621e-9\n")
-    assert coremeas.measure_loop(tmp_path)["phase_margin_deg"] == pytest.approx(55.0, abs=1.5)
-
-
-def test_loop_without_a_step_fails(tmp_path):
-    time = np.arange(500e-9, 900e-9, 20e-12)
-    base = np.full_like(time, 0.7)
-    write(tmp_path / "ref_loop.txt", {"time": time, "vg_base": base, "vg_step": base})
-    (tmp_path / "step_time.txt").write_text("621e-9\n")
-    with pytest.raises(coremeas.MeasureError):
-        coremeas.measure_loop(tmp_path)
-
-
 def start_waves(path, enable_final=0.2, late=0.0, ramp_final=0.2):
     time = np.arange(0, 3e-6 + 0.5e-9, 1e-9)
     value = np.where(time < 50e-9, 0.0, enable_final * (1 - np.exp(-(time - 50e-9) / 30e-9)))
@@ -195,10 +146,10 @@ def test_short_temperature_sweep_fails(tmp_path):
         coremeas.measure_ref_temp(tmp_path)
 
 
-@pytest.mark.parametrize("content", ["", "time v(a)\n", "time vg_base vg_step\n1e-9 0.7\n", "time vg_base vg_step\n1e-9 0.7 x\n"])
+@pytest.mark.parametrize("content", ["", "frequency v(a)\n", "frequency tv_re tv_im\n1e3 0.7\n", "frequency tv_re tv_im\n1e3 0.7 x\n"])
 def test_garbled_files_fail_with_no_figure(tmp_path, capsys, content):
-    (tmp_path / "ref_loop.txt").write_text(content)
-    (tmp_path / "step_time.txt").write_text("621e-9\n")
+    loop_files(tmp_path, 1.0, 0.1)
+    (tmp_path / "ref_loop_v.txt").write_text(content)
     assert coremeas.main(["loop", "--folder", str(tmp_path)]) == 1
     assert "=" not in capsys.readouterr().out
 
@@ -328,4 +279,55 @@ def test_tracking_takes_the_worst_case_with_its_sign(tmp_path, up, down, worst):
 def test_tracking_with_a_case_missing_fails(tmp_path, capsys):
     track_file(tmp_path / "track_tune_up.txt", 0.2, 0.2)
     assert coremeas.main(["track", "--folder", str(tmp_path)]) == 1
+    assert "=" not in capsys.readouterr().out
+
+
+def loop_files(path, driver, load, second=1e7, frequency=None):
+    """The two injection runs at a break between a driver of impedance driver and a load of
+    impedance load (ohms, real), around a forward gain K: Tv = K + driver/load, and
+    Ti = (1 + K)*load/driver, while the loop gain is K*load/(driver + load)."""
+    frequency = np.logspace(3, 10, 281) if frequency is None else frequency
+    forward = two_pole_gain(frequency, 1000, 1e4, second)
+    ratio = driver / load
+    tv = forward + ratio
+    ti = (1 + forward) / ratio
+    through = ti / (1 + ti)
+    write(path / "ref_loop_v.txt", {"frequency": frequency, "tv_re": tv.real, "tv_im": tv.imag}, first="frequency")
+    write(path / "ref_loop_i.txt", {"frequency": frequency, "ti_re": through.real, "ti_im": through.imag}, first="frequency")
+    return forward / (1 + ratio)
+
+
+@pytest.mark.parametrize("driver, load", [(1e3, 1e6), (2e5, 1e4), (5e4, 5e4)])
+def test_loop_recovers_the_loaded_gain_from_both_injections(tmp_path, driver, load):
+    frequency = np.logspace(3, 10, 281)
+    loaded = loop_files(tmp_path, driver, load, frequency=frequency)
+    figures = coremeas.measure_loop(tmp_path)
+    want_margin, want_crossover = coremeas.loop_margin(frequency, loaded)
+    assert figures["phase_margin_deg"] == pytest.approx(want_margin, abs=0.1)
+    assert figures["crossover_mhz"] == pytest.approx(want_crossover / 1e6, rel=1e-3)
+
+
+def test_loop_is_not_read_from_the_voltage_ratio_alone(tmp_path):
+    # with the driver at 0.3 of the load the voltage ratio alone puts the crossover 60% higher
+    frequency = np.logspace(3, 10, 281)
+    loaded = loop_files(tmp_path, 3e4, 1e5, frequency=frequency)
+    want = coremeas.loop_margin(frequency, loaded)[1] / 1e6
+    voltage_only = coremeas.loop_margin(frequency, two_pole_gain(frequency, 1000, 1e4, 1e7) + 0.3)[1] / 1e6
+    assert coremeas.measure_loop(tmp_path)["crossover_mhz"] == pytest.approx(want, rel=1e-3)
+    assert abs(voltage_only / want - 1) > 0.1
+
+
+def test_loop_runs_on_different_frequencies_fail(tmp_path):
+    loop_files(tmp_path, 1e3, 1e6)
+    frequency = np.logspace(3, 9, 281)
+    other = two_pole_gain(frequency, 1000, 1e4, 1e7)
+    write(tmp_path / "ref_loop_i.txt", {"frequency": frequency, "ti_re": other.real, "ti_im": other.imag}, first="frequency")
+    with pytest.raises(coremeas.MeasureError):
+        coremeas.measure_loop(tmp_path)
+
+
+def test_loop_missing_current_run_fails(tmp_path, capsys):
+    loop_files(tmp_path, 1e3, 1e6)
+    (tmp_path / "ref_loop_i.txt").unlink()
+    assert coremeas.main(["loop", "--folder", str(tmp_path)]) == 1
     assert "=" not in capsys.readouterr().out
