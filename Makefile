@@ -3,7 +3,7 @@ CONFIG ?= signoff/hogback.toml
 JOBS ?=
 CORES := $(if $(JOBS),-j $(JOBS))
 
-.PHONY: sim unit test layout layout-png
+.PHONY: sim unit test layout layout-png crossings
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
@@ -44,3 +44,9 @@ test: unit layout
 		else echo "$$config verdict: $${verdict:-none}, so the check fails"; status=1; fi; \
 	done; \
 	exit $$status
+
+# Short benches at the corner crossings and the trim table, run once outside CI. The report is
+# written even when runs fail, and then make fails too.
+crossings: layout
+	python3 crossings/run.py --out build/crossings --jobs 2
+	python3 crossings/report.py build/crossings doc/crossings.md
