@@ -174,8 +174,13 @@ def collect(manifest, config, root=ROOT):
 
 # Document
 
-def number(value):
-    return f"{value:.4g}"
+def number(value, row=None):
+    """Four figures, or more where four would round a miss onto its limit."""
+    for digits in (4, 6, 8, 12):
+        text = f"{value:.{digits}g}"
+        if row is None or not misses(row, value) or misses(row, float(text)):
+            return text
+    return repr(value)
 
 
 def corner_table(config, names):
@@ -201,8 +206,8 @@ def block_table(config, benches, crossings, results):
                 if value is None:
                     cells.append("**FAILED, no value**")
                 elif misses(row, value) and gates(row):
-                    cells.append(f"**{number(value)} MISS**")
-                    missed.append(f"{row['name']} at {corner}: {number(value)} {row.get('unit', '')}".rstrip()
+                    cells.append(f"**{number(value, row)} MISS**")
+                    missed.append(f"{row['name']} at {corner}: {number(value, row)} {row.get('unit', '')}".rstrip()
                                   + f" against {limit_text(row)}")
                 else:
                     cells.append(number(value))
@@ -278,7 +283,9 @@ def render(manifest, config, results, trims, failures, extracted):
     where = f"at {', '.join(temperatures)} C" if temperatures else "at the corners' own temperatures"
     text += ["", "## Trim codes", "",
              f"Frequency of each trim code with zero tuning, {where}, from the trim bench "
-             f"(extracted core). A step is the change from one code to the next in percent of the lower code.", ""]
+             f"(extracted core). The slow and fast columns keep their corner's process, supply and passives "
+             f"and take the trim rows' temperature. A step is the change from one code to the next in percent "
+             f"of the lower code.", ""]
     text += trim_section(trims, corners, config)
     return "\n".join(text) + "\n"
 

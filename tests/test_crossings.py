@@ -64,6 +64,8 @@ def test_limits_and_misses():
     assert report.misses({"max": -25}, -20) and not report.misses({"max": -25}, -30)
     assert report.misses({"min": 1}, 0) and not report.misses({"min": 1}, 1)
     assert report.limit_text(low) == "80 to 120"
+    assert report.number(2.00031, {"max": 2}) == "2.00031"
+    assert report.number(1.99996, {"max": 2}) == "2"
 
 
 def make_runs(folder):
