@@ -9,23 +9,23 @@ save v(clk_p) v(vdd)
 
 * one run at each temperature, at the corner's process and supply
 option temp=-40
-tran 10p 700n 500n 20p
+tran 10p 700n 500n 50p
 wrdata drift_m40.txt v(clk_p) v(vdd)
 
 option temp=0
-tran 10p 700n 500n 20p
+tran 10p 700n 500n 50p
 wrdata drift_0.txt v(clk_p) v(vdd)
 
 option temp=27
-tran 10p 700n 500n 20p
+tran 10p 700n 500n 50p
 wrdata drift_27.txt v(clk_p) v(vdd)
 
 option temp=85
-tran 10p 700n 500n 20p
+tran 10p 700n 500n 50p
 wrdata drift_85.txt v(clk_p) v(vdd)
 
 option temp=125
-tran 10p 700n 500n 20p
+tran 10p 700n 500n 50p
 wrdata drift_125.txt v(clk_p) v(vdd)
 
 * measurement windows, read by measure.py

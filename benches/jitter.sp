@@ -36,9 +36,8 @@ set wr_singlescale
 set wr_vecnames
 op
 let itiming = i(vhold_b)
-let ib = @m.xcore.xmb.msky130_fd_pr__nfet_01v8_lvt[id]
-print itiming ib
-wrdata jitter_op.txt itiming ib
+print itiming
+wrdata jitter_op.txt itiming
 noise v(sense) vhold_n dec 20 1e3 1e10
 setplot noise1
 wrdata jitter_noise.txt onoise_spectrum

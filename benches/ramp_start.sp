@@ -10,7 +10,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk_p) v(clk_n) v(vdd)
-tran 10p 2u 1.4u 20p
+tran 10p 2u 1.4u 50p
 wrdata ramp_start.txt v(clk_p) v(clk_n) v(vdd)
 
 * measurement windows, read by measure.py

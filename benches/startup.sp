@@ -9,7 +9,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk_p) v(vdd)
-tran 10p 2400n 1000n 20p
+tran 10p 2400n 1000n 50p
 wrdata startup.txt v(clk_p) v(vdd)
 
 * a few cycles from 1 us after each rising edge of en, and the settled frequency before the pulse

@@ -10,13 +10,13 @@ save v(clk_p) v(vdd)
 * low supply
 alterparam vdd=1.62
 reset
-tran 10p 700n 500n 20p
+tran 10p 700n 500n 50p
 wrdata supply_162.txt v(clk_p) v(vdd)
 
 * high supply
 alterparam vdd=1.98
 reset
-tran 10p 700n 500n 20p
+tran 10p 700n 500n 50p
 wrdata supply_198.txt v(clk_p) v(vdd)
 
 * measurement windows, read by measure.py

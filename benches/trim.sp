@@ -14,7 +14,7 @@ let code = 0
 while code < 16
   alterparam code = $&code
   reset
-  tran 10p 450n 340n 20p
+  tran 10p 450n 340n 50p
   wrdata code_$&code v(clk_p) v(vdd)
   if code = 0
     echo trim_$&code code_$&code 350n 450n > windows.txt
