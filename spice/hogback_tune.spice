@@ -2,14 +2,15 @@
 .subckt hogback_tune vdd vss vtune_p vtune_n vbt xa xb
 
 * pair A, sinks from xa
-* 40/0.5 lvt devices (8 fingers of 5 um). At the top of the tuning range the
-* vtune_p device sits in triode for most of the period, and its gate-channel
-* capacitance then loads the timing node (the 80/1 first cut lost 5% of
-* frequency from +0.6 to +0.9 V at the slow corner), so we keep its area
-* small. The pair's offset (1.7 mV, one sigma) moves the zero-input sink by
-* about 0.8%, close to the half tails' own mismatch.
-xsteer_a xa vtune_p tail_ap vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xdump_a vdd vtune_n tail_an vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+* 20/0.25 lvt devices (4 fingers of 5 um). At the top of the range the vtune_p
+* device is in triode over the whole period (the timing node falls to 0.47 V at
+* the slow corner), so its gate-channel capacitance and the tail nodes load the
+* timing node. With 40/0.5 the frequency fell 1.3% from +0.6 to +0.9 V at the
+* slow corner; a quarter of the gate area keeps it rising up to +0.9 V. The
+* pair's offset (3.5 mV, one sigma) moves the zero-input sink by about 1.6%,
+* twice as much as the 40/0.5 pair's.
+xsteer_a xa vtune_p tail_ap vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xdump_a vdd vtune_n tail_an vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * half tails, 10 fingers of the 4/0.5 reference device, 100 uA at mid trim
 * The tail is 1.43 times the core's timing current, because the clamp lets Vflip
@@ -24,8 +25,8 @@ xtail_an tail_an vbt vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=
 xdegen_a tail_ap tail_an vss sky130_fd_pr__res_high_po w=5.73 l=11
 
 * pair B, sinks from xb
-xsteer_b xb vtune_p tail_bp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xdump_b vdd vtune_n tail_bn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xsteer_b xb vtune_p tail_bp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xdump_b vdd vtune_n tail_bn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xtail_bp tail_bp vbt vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 xtail_bn tail_bn vbt vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 xdegen_b tail_bp tail_bn vss sky130_fd_pr__res_high_po w=5.73 l=11
