@@ -20,7 +20,7 @@ xtail_an tail_an vbt vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=
 
 * About 700 ohm. The steered fraction is set at trim code 15, where the half
 * tail reaches 160 uA: the tail times R plus the pair's Vgs difference must stay
-* under 0.3 V, and this leaves 0.90 at the fast corner. At 5.73 um the head and
+* under 0.3 V, and this leaves 0.91 at the fast corner. At 5.73 um the head and
 * body mismatch add to about 0.3% of R.
 xdegen_a tail_ap tail_an vss sky130_fd_pr__res_high_po w=5.73 l=11
 
