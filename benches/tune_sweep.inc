@@ -48,6 +48,6 @@ alter @vtune_n_source[pwl] = points_n
 
 save v(clk_p) v(clk_n) v(vdd)
 let store = tune_settle - 110n
-tran 10p $&stop $&store 20p
+tran 10p $&stop $&store 50p
 wrdata tune.txt v(clk_p) v(clk_n) v(vdd)
 .endc
