@@ -147,7 +147,7 @@ the revised plan (R13 to R24).
    * - R15. The core's swing follows its timing current and the replica's does
        not, so tuning had no margin.
      - serious
-     - Tuning stage with 700 ohm degeneration and 40/0.5 steering devices,
+     - Tuning stage with 700 ohm degeneration and lvt 20/0.25 steering devices,
        steered fraction above 0.9 at every code and corner.
      - tune rows, tune_block_up, tune_block_down, ``core_track``
        (flip_tracks_reference_extremes)
@@ -170,8 +170,9 @@ the revised plan (R13 to R24).
    * - R19. Centring tt on the two centre-frequency misses breaks trim_reach at
        slow.
      - serious
-     - Code 8 at 99 MHz at tt; trim weight 1/(28.5 - n) times 1.161^m, range
-       1.75, no step above 3.9% by design.
+     - Code 8 near 98 MHz at tt (Cx sized on the extracted core). Stage 1
+       removes a diode unit and adds a master copy in equal steps, stage 2 legs
+       are built from one unit width; range 1.74, largest step 3.9 to 4.0%.
      - trim_reach, trim_step
    * - R20. Drift cancellation through the density ratios alone conflicts with
        flip tracking.
@@ -205,3 +206,21 @@ the revised plan (R13 to R24).
      - The replica's switching device is biased from a weak-inversion dVgs cell
        whose resistor is of the load's material.
      - flip_tracks_reference, drift
+   * - The reference's phase margin was read from the overshoot of vg after a
+       current step. Once the swing loop's integrator returns the master
+       current to its old value the step response decays to zero, and the
+       figure (-69 deg) meant nothing.
+     - serious, measured
+     - The loop amplifier drives its own port (vg_amp). The bench opens the
+       loop there by voltage and current injection (Tian's method) with the
+       swing loop held open in ac, and the swing loop is judged at vbl with
+       this loop closed, so the two margins together give the closed-loop
+       poles.
+     - reference_stability, swing_loop_stability
+   * - The master current was 16 to 50% off 300 ns after enable, because vbl
+       climbed 0.64 to 0.84 V from zero before the swing loop could act.
+     - serious, measured
+     - A precharge pulls vbl up to about 0.15 V under its level after enable
+       and lets go in steady state; a faster reference loop and a smaller
+       swing integrator settle the rest.
+     - reference_startup, swing_loop_startup

@@ -23,8 +23,8 @@ set loop_w 8
 set loop_l 1
 set hold_w 1
 set hold_l 0.15
-set timing_cap_w 18.5
-set timing_cap_l 18.5
+set timing_cap_w 17
+set timing_cap_l 17
 set coupling_cap_w 20
 set coupling_cap_l 20
 

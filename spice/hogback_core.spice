@@ -6,9 +6,10 @@
 xma outp outn xa vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 xmb outn outp xb vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 
-* timing capacitor, two anti-parallel halves of about 0.95 pF
-xcx1 xa xb sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
-xcx2 xb xa sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+* timing capacitor, two anti-parallel halves of about 0.6 pF, sized on the extracted core
+* so that code 8 runs near 98 MHz at tt
+xcx1 xa xb sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcx2 xb xa sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 
 * timing sources: I0 = 40 uA, four line units; the tuning stage adds 100 uA at zero tuning
 xsa xa vbc ya vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
