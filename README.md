@@ -15,25 +15,25 @@ The core is drawn (`layout/hogback_core.tcl`) and signed off as a drawn block; t
 
 ## Results
 
-Figures come from the clean-clone CI run of 2026-12-24 (`.ci/run` on the committed sources, which runs `signoff run` whole on both configurations). Every row that names hogback_core (centre frequency, trim reach, duty, duty over mismatch) and every whole-oscillator bench use the core extracted from its layout; the other blocks are schematics. A figure marked tt is at 1.8 V and 27 °C; slow is ss, 1.62 V, −40 °C with resistors and capacitors high; fast is ff, 1.98 V, 125 °C with them low.
+Figures come from the clean-clone CI run of 2026-12-24 on commit 5f0ab8b (`.ci/run` on the committed sources, which runs `signoff run` whole on both configurations). Every row that names hogback_core (centre frequency, trim reach, duty, duty over mismatch) and every whole-oscillator bench use the core extracted from its layout; the other blocks are schematics. A figure marked tt is at 1.8 V and 27 °C; slow is ss, 1.62 V, −40 °C with resistors and capacitors high; fast is ff, 1.98 V, 125 °C with them low.
 
 | row | limit | tt | slow | fast | met |
 | --- | --- | --- | --- | --- | --- |
 | function (clocks toggle rail to rail, complementary) | 1 | 1 | 1 | 1 | yes |
-| centre frequency, code 8, zero tuning | 80 to 120 MHz | 87.35 | 72.62 | 105.72 | no (slow) |
-| trim reach, nearest code to 100 MHz at 27 °C | ≤ 2% | 1.39 | 0.44 | 1.25 | yes |
-| drift, −40 to 125 °C | ±4% | −5.94 | +3.05 | −6.38 | no |
-| supply change, 1.62 to 1.98 V | ±2% | 1.98 | 1.32 | 3.83 | no (fast) |
-| tuning at +0.3 V | ≥ +25% | +35.0 | +41.6 | +27.5 | yes |
-| tuning at −0.3 V | ≤ −25% | −39.0 | −55.2 | −26.4 | yes |
-| tuning monotonic | 1 | 1 | 1 | 0 | no (fast) |
-| duty | 47 to 53% | 50.57 | 50.60 | 50.04 | yes |
-| duty, 20 mismatch samples | 47 to 53% | | 48.39 to 52.46 over all 60 samples | | yes |
-| start-up, 1 µs after enable | ≤ 1% | 0.0002 | 0.0017 | 0.0059 | yes |
-| supply current | ≤ 2.5 mA | 1.241 | | | yes |
-| period jitter estimate (stretch) | ≤ 5 ps | no value | no value | no value | stretch, not measured |
-| reference phase margin | ≥ 60° | −69.3 | −69.8 | 21.3 | no (the bench's method no longer applies) |
-| reference start-up | 1 | 0 | 0 | 0 | no |
+| centre frequency, code 8, zero tuning | 80 to 120 MHz | 98.29 | 81.56 | 117.86 | yes |
+| trim reach, nearest code to 100 MHz at 27 °C | ≤ 2% | 1.68 | 0.20 | 1.47 | yes |
+| drift, −40 to 125 °C | ±4% | −6.90 | −6.40 | −7.37 | no |
+| supply change, 1.62 to 1.98 V | ±2% | 2.04 | 1.95 | 2.33 | no (tt, fast) |
+| tuning at +0.3 V | ≥ +25% | +38.2 | +45.0 | +30.3 | yes |
+| tuning at −0.3 V | ≤ −25% | −40.1 | −47.1 | −32.0 | yes |
+| tuning monotonic | 1 | 1 | 1 | 1 | yes |
+| duty | 47 to 53% | 50.63 | 50.64 | 50.03 | yes |
+| duty, 20 mismatch samples at each corner | 47 to 53% | 50.41 to 52.20 | 50.32 to 53.17 | 48.26 to 51.91 | no (2 slow samples) |
+| start-up, 1 µs after enable | ≤ 1% | 0.0095 | 0.0076 | 0.0056 | yes |
+| supply current | ≤ 2.5 mA | 1.249 | | | yes |
+| period jitter estimate from .noise (stretch) | ≤ 5 ps | 19.7 | 19.6 | 23.3 | stretch, not met |
+| reference loop phase margin (swing loop held open) | ≥ 60° | 92.6 | 91.9 | 98.6 | yes |
+| reference start-up | 1 | 1 | 1 | 1 | yes |
 | buffer start-up | 1 | 1 | 1 | 1 | yes |
 | model agreement | ≤ 3% | | | | not built |
 
@@ -41,36 +41,28 @@ The project's own rows, from the same run:
 
 | row | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- |
-| flip voltage against the reference's Vflip | ±2% | +4.22 | +2.18 | +4.08 |
-| the same at ±0.3 V tuning and codes 0 and 15, worst | ±2% | −50.1 | −40.2 | −68.4 |
-| drain swing | 0.28 to 0.45 V | 0.381 | 0.405 | 0.339 |
-| drain off level against vdd | ±10 mV | −5.4 | −4.4 | −0.2 |
-| clamp-gate settling | ≤ 300 ps | 474 | 432 | 625 |
-| balanced loop gain, codes 0/8/15, tuning ±0.3 V | ≥ 2 | 2.82 | 2.58 | 1.64 |
-| swing loop phase margin | ≥ 60° | 73.6 | 64.3 | 60.4 |
+| flip voltage against the reference's Vflip | ±2% | +5.27 | +3.45 | +4.37 |
+| the same at ±0.3 V tuning and codes 0 and 15, worst | ±2% | −48.3 | −38.8 | −67.9 |
+| drain swing | 0.28 to 0.45 V | 0.375 | 0.398 | 0.332 |
+| drain off level against vdd | ±10 mV | −0.5 | 1.2 | 4.4 |
+| clamp-gate settling | ≤ 300 ps | 458 | 409 | 606 |
+| balanced loop gain, codes 0/8/15, tuning ±0.3 V | ≥ 2 | 2.59 | 2.83 | 1.65 |
+| swing loop phase margin (reference loop closed) | ≥ 60° | 79.8 | 66.1 | 67.7 |
 | swing loop start-up (Vflip within 1% 1 µs after enable) | 1 | 1 | 1 | 1 |
-| replica swing at 27 °C | 0.28 to 0.45 V | 0.384 | 0.404 | 0.363 |
-| voltage across R against the replica's Vflip, −40 to 125 °C | ≤ 2% | 1.97 | 2.15 | 1.96 |
-| largest trim step, 16 codes at 27 °C | ≤ 4% | 5.67 | 8.76 | 6.08 |
-| frequency spread from mismatch, σ/mean of 20 samples | ≤ 0.02 | 0.029 | 0.032 | 0.029 |
-| start-up at −40, 27, 85 and 125 °C, worst | ≤ 1% | | 0.072 (125 °C) | |
-| steered fraction of the tuning tail at ±0.3 V, worst | ≥ 0.85 | | | 0.937 / −0.900 |
+| replica swing at 27 °C | 0.28 to 0.45 V | 0.383 | 0.403 | 0.363 |
+| voltage across R against the replica's Vflip, −40 to 125 °C | ≤ 2% | 1.64 | 1.81 | 1.65 |
+| largest trim step, 16 codes at 27 °C | ≤ 4% | 3.97 | 3.98 | 4.02 |
+| frequency spread from mismatch, σ/mean of 20 samples | ≤ 0.02 | 0.035 | 0.036 | 0.036 |
+| start-up at −40, 27, 85 and 125 °C, worst | ≤ 1% | 0.0095 (27 °C) | | |
+| tuning monotonic from −0.9 to +0.9 V, common mode 0.85 and 1.05 V | 1 | 1 | 1 | 1 |
+| steered fraction of the tuning tail at ±0.3 V, worst | ≥ 0.85 | | | 0.986 / −0.912 |
+| tuning tail headroom, worst | ≥ 0 mV | | 4.2 | |
 
-The rows not met are listed with their reasons in `signoff/pending`. The drawn core's own configuration (`signoff/hogback_core.toml`) ended SIGNOFF PASS in the same run: DRC, LVS and pex clean, core area 10530 µm², and core_duty met at every corner. The extracted core runs 12% slower than its schematic (87.4 against 99.5 MHz at tt), which is why code 8 sits below the trim window's centre.
+The rows not met are listed with their reasons in `signoff/pending`, and the attempts made on each are in `doc/design_notes.md`. The planted reference without its start-up leg fails reference_startup, as it must. The drawn core's own configuration (`signoff/hogback_core.toml`) ended SIGNOFF PASS in the same run: DRC, LVS and pex clean, the planted single-orientation Cx caught by LVS, core area 10411 µm², 591.2 fF of wiring, and core_duty 50.62 / 50.65 / 50.05% at tt / slow / fast on the extracted core. The extracted core ran 12% slower than its schematic, so Cx was sized on the extracted core (17 × 17 µm for each half).
 
-The last clean-clone CI run (every figure above identical to the run before it) ended SIGNOFF OPEN for hogback and SIGNOFF PASS for hogback_core. It took 39 min 3 s of wall time on 8 cores, over the 25-minute budget that keeps a 2-core machine inside CI's 120-minute limit. Most of it is the 20-sample mismatch runs at three corners, the 16-code trim table and the ±0.9 V tuning staircases.
+The run ended SIGNOFF OPEN for hogback and SIGNOFF PASS for hogback_core. It took 22 min 17 s of wall time on 8 cores (135 CPU minutes), inside the 25-minute budget that keeps a 2-core machine inside CI's 120-minute limit.
 
-## Using it
-
-| port | direction | description |
-| --- | --- | --- |
-| vdd, vss | supply | 1.62 to 1.98 V |
-| en | in | high runs the oscillator; low stops it with no dc path and holds clk_p low and clk_n high |
-| vtune_p, vtune_n | in | differential tuning, common mode 0.85 to 1.05 V; a positive difference raises the frequency |
-| trim0 to trim3 | in | static binary trim code; code 8 (trim3 high) is mid trim, higher codes run faster |
-| clk_p, clk_n | out | complementary rail-to-rail clocks, each loaded by one sky130_fd_sc_hd__inv_4 |
-
-The blocks are `spice/hogback_core.spice`, `hogback_tune.spice`, `hogback_ref.spice` and `hogback_buf.spice`; `spice/hogback_vco.spice` only wires them. The benches in `benches/` are plain ngspice decks, and `benches/measure.py` and `benches/coremeas.py` measure their waveforms.
+Outside CI, `make crossings` runs each block's short benches at the corner crossings and all 16 trim codes at the three corners; its record is `doc/crossings.md`, misses included.
 
 ## Checking it
 
@@ -79,5 +71,6 @@ The project needs the `signoff` command, which runs the benches at the three cor
 - `make sim` runs the whole oscillator once at typical and prints its frequency, duty and supply current.
 - `make test` runs the tests of the measurement code, draws the core, then runs `signoff run` whole on `signoff/hogback.toml` and on `signoff/hogback_core.toml`, prints `signoff/pending`, and fails unless both verdicts are SIGNOFF PASS or SIGNOFF OPEN.
 - `.ci/run` installs what the checks use and runs `make test`.
+- `make crossings` runs the crossing record (not part of CI).
 
 The design review's cases and the benches that cover them are in `doc/design_review.rst`, and the failures met while designing are in `doc/design_notes.md`.

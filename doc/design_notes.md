@@ -88,18 +88,66 @@ The precharge pulls vbl_amp up through xvu until xvd, an nfet like the loop sink
 **Trim steps of 5.7 to 8.8% in the bench.** Three causes were found. The bench read each code at 350 to 450 ns while the reference was still settling (at slow the frequency was still 7 to 15% off). The source switches of stage 1 dropped 5 to 10 mV and degenerated their units, so the trim1 unit acted as 1.75 units. Stage 2's legs had different widths, and the model's threshold shift at a corner depends on the width, so the trim2 leg gave 0.1559 / 0.1592 / 0.1620 of the base leg at slow / tt / fast. The frequency also follows the current as about I^1.02 at code 0 and I^1.08 at code 15. Fix: stage 1 removes one diode unit (trim0) and adds a degenerated copy of the master (trim1) in equal steps, every switch sits in its leg's drain, every stage-2 leg is built from one unit width, sized by length, and the group steps are shaped against the core's law. The bench now reads 550 to 650 ns, because at 350 to 450 ns the lines still moved the frequency by 0.3%. Largest step 3.92 / 3.94 / 3.95% at tt / slow / fast, range 1.74 at tt (`signoff sim trim`, extracted core, before the Cx change). The margin to 4% is small, and the range is near 1.74:1 rather than the planned 1.77:1.
 
 
+## Rows still open
+
+Each row below is still missed in the run named in `signoff/pending`, which also holds its best figure. Scratch runs are copies of a signoff run's deck with the cells edited, one bench at one corner. The attempts are listed with what was changed and what it gave.
+
+**centre_frequency (met, kept for the record).** The kit's resistors and the MIM move together between the corners. Operating points of single elements at 27 °C with the slow and fast corners' resistor and capacitor settings give these spreads (high to low):
+
+| element | spread |
+| --- | --- |
+| res_high_po_2p85 (R as built) | 1.323 |
+| res_high_po_1p41 | 1.313 |
+| res_generic_po | 1.341 |
+| cap_mim_m3_1 | 1.281 |
+
+1. R of res_generic_po: a wider spread (1.341), so R·C would spread more. Not built.
+2. R of res_high_po_1p41: 0.8% narrower than R as built. Not built.
+3. Cx sized on the extracted core (17 × 17 µm) so that code 8 sits on the trim window's centre: 98.3 / 81.6 / 117.9 MHz at tt / slow / fast, inside 80 to 120 MHz at the three corners, with 1.9% to spare at slow. The crossings still spread from 70.5 to 132.5 MHz (doc/crossings.md), and the smaller Cx costs duty over mismatch (below).
+
+**drift.** T = 4·R·Cx + 2·td, and the switching delay grows hot, more so on the drawn core (about 100 fF on each drain and 76 fF on each clamp gate). The schematic core gave −3.8% at tt and the extracted core −5.8% (`signoff sim drift` at tt, Cx at 18.5 µm).
+1. The ΔVgs cell for the replica's switching device (see the Core notes): the schematic core went to +0.2 / −3.6% at tt.
+2. Resistor-ratio mirror degeneration 1.5 times deeper (res_generic_po l = 405, copies l = 27.45): −5.15% at tt and −5.52% at fast, but the master ran out of headroom at 1.62 V and ref_start failed (24.6% at slow). Not kept.
+3. Twice as deep (l = 540 and 36.6): −4.83% at tt; the reference loop lost its dc gain at slow. Not kept.
+
+**balanced_gain.** The worst case is code 0 at −0.3 V tuning at fast. Schematic core, core_balance at fast: 1.48 as built (1.64 extracted).
+1. Clamp L 0.35 → 0.5: 1.64.
+2. Loads l = 19.3 → 23: 1.57.
+3. Both: 1.86.
+None reaches 2, and each moves the swing and the drawn core.
+
+**supply_change.** The frequency rises with vdd at every corner, most at fast.
+1. lvt pfet mirrors at L = 6 and the first trim stage on the master's gate (see the Reference notes): 13.8% down to about 2%.
+2. A cascode on each bias line: 1.6% at tt and 1.7% at slow on the first drawn core.
+3. Line cascodes at L = 2 instead of 1 (scratch copy of the signoff run's fast supply deck): 2.44% against 2.31%, worse. Not kept.
+
+**duty_mismatch.** This row was met with Cx at 18.5 µm (48.39 to 52.46% over the 60 samples). With Cx at 17 µm one slow sample reads 53.17%. A mismatch between the two sides' switching delays is a larger share of a shorter period.
+1. Cx 17 µm, 20/0.25 tuning devices: 53.17% at slow, sample 15.
+2. Tuning devices 28/0.35 (their offset was suspected): 53.32%, so they are not the cause; the top of the tuning range at slow also fell again.
+3. Cx back at 18.5 µm: 52.93% at slow, but the centre frequency (about 74 MHz) and the trim reach at slow fail.
+
+**flip_tracks_reference and clamp_gate_settling.** The drawn core's drain and clamp-gate wiring delays the flip and the clamp gate. Scratch runs of core_flip at fast, from +4.37% and 604 ps:
+1. The 800 fF drain-to-gate MIM (earlier): settling from 1706 ps to about 500 ps.
+2. That MIM at 26 µm instead of 20 µm: +0.29% and 586 ps, but the drain's off level moves to 12.6 mV against 10 mV.
+3. The wiring capacitance on outp, outn, ga and gb halved in the extracted netlist, as a tighter layout would give: +1.61% and 506 ps. This needs the core redrawn.
+
+**trim_step.** See the trim notes. Three DAC versions were built and run: units switched off at the diode (5.7 / 8.8 / 6.1%), units and a master copy with legs of one width (3.92 / 3.94 / 3.95% in scratch runs before the Cx change), and the c legs at l = 6.17 µm (3.97 / 3.98 / 4.02% in the whole run with Cx at 17 µm).
+
+**frequency_mismatch.** 1. The first cut's 0.098 came down to 0.029 to 0.032 with larger loop-amplifier inputs, trip-current and bias devices, and R at 2.85 µm. 2. The 20/0.25 tuning devices and the smaller Cx took it to 0.035 to 0.036. 3. Swing-amplifier inputs at 16/4 instead of 4/1 were prepared in a scratch copy but not run. The remaining sources are not separated yet.
+
+**flip_tracks_reference_extremes.** The core's swing follows its own timing current and the replica's does not, so at ±0.3 V tuning the core's flip moves 40 to 70% from the replica's. 1. Tails at 1.43 times the timing current and 700 Ω degeneration (steered fraction above 0.9). 2. Steering devices 40/0.5. 3. Steering devices 20/0.25. None moves the figure, because the replica sees no tuning current by design. The tuning range (+30.3 / −32.0% at fast) is met.
+
 ## Layout
 
-The core is drawn by `layout/hogback_core.tcl` (run by `make layout`). Its first full check, `signoff run signoff/hogback_core.toml` on the working tree of 2026-12-24, passed DRC (KLayout deck and Magic's full rules), LVS and pex, and caught the planted single-orientation Cx. Figures from that run:
+The core is drawn by `layout/hogback_core.tcl` (run by `make layout`). Its first full check, `signoff run signoff/hogback_core.toml` on the working tree of 2026-12-24, passed DRC (KLayout deck and Magic's full rules), LVS and pex, and caught the planted single-orientation Cx. With Cx at 18.5 µm that run gave a core area of 10530 µm² and 602.9 fF of wiring, and the whole oscillator ran at 87.4 / 72.6 / 105.7 MHz at tt / slow / fast on the extracted core against 99.5 / 81.5 / 124.4 MHz on the schematic core. After Cx went to 17 µm the same configuration, run again on the working tree, gave:
 
 | figure | value |
 | --- | --- |
-| core area (hogback_core.area_um2) | 10530 µm² |
-| wiring capacitance (hogback_core.wiring_fF) | 602.9 fF |
-| core_duty, extracted core, tt / slow / fast | 50.57 / 50.64 / 50.04 % |
-| frequency, extracted core, tt / slow / fast | 87.4 / 72.6 / 105.7 MHz |
-| frequency, schematic core, same bench, tt / slow / fast | 99.5 / 81.5 / 124.4 MHz |
+| core area (hogback_core.area_um2) | 10411 µm² |
+| wiring capacitance (hogback_core.wiring_fF) | 591.2 fF |
+| core_duty, extracted core, tt / slow / fast | 50.62 / 50.65 / 50.04 % |
+| centre frequency, extracted core, tt / slow / fast | 98.3 / 81.6 / 117.9 MHz (whole run of signoff/hogback.toml) |
 
-**The extracted core runs 12% slower than the schematic.** Deleting extracted capacitors from a copy of the tt deck located it: the drain and clamp-gate wiring (outp, outn, ga, gb) costs about 6.7%, and the timing nodes (67 fF between xa and xb, about 13 fF from each to vss) about 3.9%. The trim still reaches 100 MHz from the extracted core, but code 8 is no longer centred on the trim window. Open: Cx is to be reduced by about 12% and the script's Cx variable with it.
+**The extracted core runs 12% slower than the schematic.** Deleting extracted capacitors from a copy of the tt deck located it: the drain and clamp-gate wiring (outp, outn, ga, gb) costs about 6.7%, and the timing nodes (67 fF between xa and xb, about 13 fF from each to vss) about 3.9%. Cx was then reduced from 18.5 to 17 µm in the schematic and in the script, which put code 8 at 98.3 MHz at tt (95.9 MHz at 17.2 µm and 99.5 at 16.8 µm in scratch runs of the vco deck).
 
 **Magic's full DRC style changes the GDS output.** After `drc style drc(full)` a GDS written by Magic silently lost the resistor marker layer, and the resistors extracted as res_generic_po. The script writes the GDS first and sets `cif ostyle gdsii`.
