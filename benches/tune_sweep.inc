@@ -2,8 +2,8 @@
 .include stimulus.inc
 
 * The first level is held from time zero until tune_settle, and every later step lasts tune_step.
-* The last 100 ns of each step are measured. The reference's swing loop rings for about 850 ns after
-* en at the fast corner (the clock is 0.2% high at 750 ns), so the first window opens at 800 ns.
+* The last 100 ns of each step are measured. The hold was set while the reference still took about
+* 850 ns to settle at the fast corner; it now settles within 300 ns, and the hold was kept.
 * A step settles to 0.01% within 10 ns of its edge.
 .param tune_from=-0.3 tune_to=0.3 tune_settle=900n tune_step=115n
 .csparam vcm={vcm} tune_from={tune_from} tune_to={tune_to} tune_settle={tune_settle} tune_step={tune_step}
