@@ -58,9 +58,9 @@ The project's own rows, from the same run:
 | steered fraction of the tuning tail at ±0.3 V, worst | ≥ 0.85 | | | 0.986 / −0.912 |
 | tuning tail headroom, worst | ≥ 0 mV | | 4.2 | |
 
-The rows not met are listed with their reasons in `signoff/pending`, and the attempts made on each are in `doc/design_notes.md`. The planted reference without its start-up leg fails reference_startup, as it must. The drawn core's own configuration (`signoff/hogback_core.toml`) ended SIGNOFF PASS in the same run: DRC, LVS and pex clean, the planted single-orientation Cx caught by LVS, core area 10411 µm², 591.2 fF of wiring, and core_duty 50.62 / 50.65 / 50.05% at tt / slow / fast on the extracted core. The extracted core ran 12% slower than its schematic, so Cx was sized on the extracted core (17 × 17 µm for each half).
+The rows not met are listed with their reasons in `signoff/pending`, and the attempts made on each are in `doc/design_notes.md`. The planted reference without its start-up leg fails reference_startup, as it must. The drawn core's own configuration (`signoff/hogback_core.toml`) ended SIGNOFF PASS in the same run: DRC, LVS and pex clean, the planted single-orientation Cx caught by LVS, core area 10411 µm², 591.2 fF of wiring, and core_duty 50.62 / 50.65 / 50.05% at tt / slow / fast on the extracted core. In the previous clean-clone CI run, with Cx at 18.5 µm, the extracted core ran 12% slower than its schematic (87.4 against 99.5 MHz at tt), so Cx was sized on the extracted core (17 × 17 µm for each half).
 
-The run ended SIGNOFF OPEN for hogback and SIGNOFF PASS for hogback_core. It took 22 min 17 s of wall time on 8 cores (135 CPU minutes), inside the 25-minute budget that keeps a 2-core machine inside CI's 120-minute limit.
+The run ended SIGNOFF OPEN for hogback and SIGNOFF PASS for hogback_core. It took 22 min 17 s of wall time on 8 cores (135 CPU minutes), inside the 25-minute budget that keeps a 2-core machine inside CI's 120-minute limit. A second clean-clone run, on commit 43bfcf9 (comments and documents changed since), gave the same figures and verdicts in 22 min 34 s.
 
 Outside CI, `make crossings` runs each block's short benches at the corner crossings and all 16 trim codes at the three corners; its record is `doc/crossings.md`, misses included.
 
