@@ -3,7 +3,7 @@ CONFIG ?= signoff/hogback.toml
 JOBS ?=
 CORES := $(if $(JOBS),-j $(JOBS))
 
-.PHONY: sim unit test layout layout-png crossings
+.PHONY: sim unit test layout layout-png crossings startup-plot
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
@@ -50,3 +50,9 @@ test: unit layout
 crossings: layout
 	python3 crossings/run.py --out build/crossings --jobs 2
 	python3 crossings/report.py build/crossings doc/crossings.md
+
+# Start-up bench at typical on the extracted core, then its plot. doc/startup.png is a copy of
+# build/startup.png.
+startup-plot: layout
+	signoff sim $(CONFIG) startup --corner tt --samples 0 --out build/startup $(CORES)
+	python3 doc/plots/startup_plot.py build/startup/spec/startup/tt/startup.txt build/startup.png
