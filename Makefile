@@ -3,7 +3,7 @@ CONFIG ?= signoff/hogback.toml
 JOBS ?=
 CORES := $(if $(JOBS),-j $(JOBS))
 
-.PHONY: sim unit test layout layout-png crossings startup-plot
+.PHONY: sim unit test layout layout-png crossings startup-plot temperature-sweep tuning-linearity trim-table records
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
@@ -51,8 +51,22 @@ crossings: layout
 	python3 crossings/run.py --out build/crossings --jobs 2
 	python3 crossings/report.py build/crossings doc/crossings.md
 
-# Start-up bench at typical on the extracted core, then its plot. doc/startup.png is a copy of
-# build/startup.png.
+# start-up bench at typical on the extracted core, then its plot
 startup-plot: layout
 	signoff sim $(CONFIG) startup --corner tt --samples 0 --out build/startup $(CORES)
-	python3 doc/plots/startup_plot.py build/startup/spec/startup/tt/startup.txt build/startup.png
+	python3 doc/plots/startup_plot.py build/startup/spec/startup/tt/startup.txt doc/startup.png
+
+# Records made with the model, outside CI. Each runs the model bench at tt, slow and fast for the
+# parameters (and the drift or trim bench for the transistor points), three runs at a time, and
+# writes a CSV, a PNG and a summary under doc/records.
+temperature-sweep: layout
+	python3 model/records.py temperature
+
+tuning-linearity: layout
+	python3 model/records.py tuning
+
+trim-table: layout
+	python3 model/records.py trim
+
+records: layout
+	python3 model/records.py temperature tuning trim

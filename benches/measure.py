@@ -333,8 +333,8 @@ def step_name(millivolts):
     return "0" if millivolts == 0 else f"{'m' if millivolts < 0 else 'p'}{abs(millivolts)}"
 
 
-def tune_windows(folder):
-    """{millivolts: window} of the staircase's windows step_MILLIVOLTS."""
+def tune_windows(folder, spacing_mv=100):
+    """{millivolts: window} of the staircase's windows step_MILLIVOLTS, every spacing_mv."""
     steps = {}
     for name, window in read_windows(folder).items():
         match = re.fullmatch(r"step_(-?\d+)", name)
@@ -342,8 +342,8 @@ def tune_windows(folder):
             raise MeasureError(f"window {name} is not a tuning step")
         steps[int(match[1])] = window
     steps = dict(sorted(steps.items()))
-    if steps and list(steps) != list(range(min(steps), max(steps) + 1, 100)):
-        raise MeasureError(f"the steps {', '.join(map(step_name, steps))} are not every 0.1 V")
+    if steps and list(steps) != list(range(min(steps), max(steps) + 1, spacing_mv)):
+        raise MeasureError(f"the steps {', '.join(map(step_name, steps))} are not every {spacing_mv} mV")
     return steps
 
 

@@ -53,8 +53,9 @@ First review
      - ``tune_block`` (tune_tail_headroom, tune_pair_headroom), supply_change
    * - R6. A linear trim could not give both range and step.
      - serious
-     - Two cascaded binary-weighted stages, weight (26 + n)(1 + 0.155 trim2 +
-       0.385 trim3), searched by bisection.
+     - Two cascaded stages, each line scaled by (1 + y trim1)/(1 - x trim0)
+       times 1 + a trim2 + b trim3 + c trim2 trim3 (x = 3.43%, y = 7.24%,
+       a = 0.153, b = 0.328, c = 0.045 as drawn), searched by bisection.
      - trim_reach
    * - R7. No R-C oscillator holds 80 to 120 MHz at both R-C corners.
      - serious, no fix
@@ -137,7 +138,8 @@ the revised plan (R13 to R24).
        collapsed when hot and the fast corner's replica reached 0 V.
      - serious
      - Swing loop: the shifters' bias vbl is set so that the replica's Vflip
-       equals a target of about 0.23 V at -40 C and 0.18 V at 125 C.
+       equals a target that falls with temperature (0.228 V at -40 C and
+       0.165 V at 125 C at tt, from the model's reference bench).
      - reference_holds_vflip, drain_swing, flip_tracks_reference, drift
    * - R14. A weak-inversion follower cannot slew the clamp gate within 0.3 ns.
      - serious

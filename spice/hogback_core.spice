@@ -11,7 +11,8 @@ xmb outn outp xb vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=10.
 xcx1 xa xb sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xcx2 xb xa sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 
-* timing sources: I0 = 40 uA, four line units; the tuning stage adds 100 uA at zero tuning
+* timing sources: four line units, 38 uA at tt; the tuning stage adds 79 uA at zero tuning
+* (the model's reference and tuning benches)
 xsa xa vbc ya vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xba ya vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsb xb vbc yb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -12,8 +12,8 @@
 xsteer_a xa vtune_p tail_ap vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xdump_a vdd vtune_n tail_an vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
-* half tails, 10 fingers of the 4/0.5 reference device, 100 uA at mid trim
-* The tail is 1.43 times the core's timing current, because the clamp lets Vflip
+* half tails, 10 fingers of the 4/0.5 reference device, 85 uA at mid trim and tt
+* The half tail is over twice the core's own source current, because the clamp lets Vflip
 * grow with the current and the frequency follows only about I^0.55.
 xtail_ap tail_ap vbt vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 xtail_an tail_an vbt vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48

@@ -242,7 +242,7 @@ def test_tune_with_a_step_left_out_fails(tmp_path):
     staircase(tmp_path, {millivolts: 100e6 + 40e3 * millivolts for millivolts in WHOLE if millivolts != -600})
     code, figures, error = run("tune", tmp_path)
     assert code != 0 and not figures
-    assert "0.1 V" in error
+    assert "not every 100 mV" in error
 
 
 def test_tune_with_a_stray_window_fails(tmp_path):

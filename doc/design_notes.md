@@ -10,13 +10,13 @@ Failures met while designing the blocks, each with its cause and the fix. Figure
 
 **Clamp level over temperature.** The clamp's |Vt| falls faster with temperature than the lvt follower's Vgs, so the swing went from 0.45 V (slow, cold) to about 0.25 V at 125 °C and lower at fast, and the reference collapsed at fast. Scratch operating points of the clamp, follower and load alone showed that with a fixed follower current no sizing holds the swing. Fix: the swing loop. The follower (16/1, body at source) has a 30 µA floor on vbn, and a sink on vbl pulls its current through a 3 kΩ shift resistor to the clamp gate. A 48/0.35 clamp (L up from 0.25) lifts the swing at zero loop current to at least 0.44 V at every hot corner, so the loop's range covers 0.3 V from hot fast to cold slow.
 
-**After the bias-line cascodes the drift is worst at 85 °C.** After the line cascodes and the recentred R (see the supply note under Reference) the tt drift went from −27.2% to −37.4% in the full runs: 100.4 MHz at 27 °C, 62.9 at 85 °C and 108.2 at 125 °C (drift bench, clean-clone CI run of 2026-12-24), with 89.0 MHz at 60 °C and 75.2 at 100 °C from scratch runs of the same deck at tt, one temperature each, counted over 500 to 700 ns. The capacitor's peak-to-peak voltage falls from 0.34 V at 27 °C to 0.14 V at 85 °C and 0.064 V at 125 °C, and at 85 °C the reference is still settling in the measurement window (vbn 4 mV lower every 100 ns at 400 ns). The cascodes were kept, since they bring the supply row within limits at tt and slow; the drift stays open with the clamp-level note above.
+**After the bias-line cascodes the drift is worst at 85 °C.** This was before the swing loop. After the line cascodes and the recentred R (see the supply note under Reference) the tt drift went from −27.2% to −37.4% in the full runs: 100.4 MHz at 27 °C, 62.9 at 85 °C and 108.2 at 125 °C (drift bench, clean-clone CI run of 2026-12-24), with 89.0 MHz at 60 °C and 75.2 at 100 °C from scratch runs of the same deck at tt, one temperature each, counted over 500 to 700 ns. The capacitor's peak-to-peak voltage falls from 0.34 V at 27 °C to 0.14 V at 85 °C and 0.064 V at 125 °C, and at 85 °C the reference is still settling in the measurement window (vbn 4 mV lower every 100 ns at 400 ns). The cascodes were kept, since they bring the supply row within limits at tt and slow; the drift stays open with the clamp-level note above.
 
 **A loop that held the replica swing at 1.75 Vflip ran away.** Vflip is itself the swing less the pair's step, so the target moved faster than the swing. Any such loop needs a target that depends on neither the swing nor the master current. Removed.
 
 **The swing loop's target node ran out of headroom.** With a 4/1 lvt pfet diode the target nodes sat at 0.43 V at slow and 1.62 V, and with Vflip twice its target at start-up both nodes fell into the copy's triode region, so the error reached the amplifier compressed to 60 mV and vbl took 600 ns to cross its dead zone. Fix: an 8/1 diode (0.92 V at 27 °C), which leaves 0.58 V.
 
-**The swing loop rang, then crawled.** An undegenerated amplifier on a 1 pF integrator rang at about 7 MHz against the reference loop; 90 kΩ of degeneration made it stable but too slow to start; a larger zero resistor made it oscillate, because its proportional path crosses over above the reference loop. Fix: 7 kΩ degeneration, an integrator with a series resistor for its zero, and 200 fF at the output. The integrator was later made smaller for start-up (see the start-up note under Reference).
+**The swing loop rang, then crawled.** An undegenerated amplifier on a 1 pF integrator rang at about 7 MHz against the reference loop; 90 kΩ of degeneration made it stable but too slow to start; a larger zero resistor made it oscillate, because its proportional path crosses over above the reference loop. Fix: 7 kΩ degeneration (8 kΩ in the current netlist, set for the crossover), an integrator with a series resistor for its zero, and 200 fF at the output. The integrator was later made smaller for start-up (see the start-up note under Reference).
 
 **The core's flip ran 10% above the replica's when hot.** Regeneration starts where the pair's gm equals the load's conductance, so the trip current is n·Ut/Rload and rises with temperature, while the replica's switching device took a line current that falls. At tt the error was 0 at −40 °C and +11% at 125 °C, and the frequency fell 5%. Raising the line current only traded the cold error for the hot one. Fix: a weak-inversion ΔVgs cell with a res_high_po_1p41 resistor biases the switching device. Scratch runs then gave the core's flip within 2% of the replica's at tt from −40 to 125 °C and at ff, and the frequency at tt within +0.2/−3.6% over temperature.
 
@@ -75,7 +75,7 @@ The precharge pulls vbl_amp up through xvu until xvd, an nfet like the loop sink
 - The crossing detector did not take its initial state from the first sample and could lose the first edge. Fixed, with a test.
 - The make target first wanted the verdict line to be exactly `SIGNOFF PASS`; the real line carries more text. It now checks the start of the line.
 - The jitter estimate (28 ps at tt against the 5 ps stretch row) is dominated by the reference: the replica's follower and switching device and the bias-line diodes, inside the reference loop's bandwidth. A 100 kohm, 1 pF filter on vbn, vbc and vbt at the core and the tuning stage cut it only to 26 ps and slowed the start-up past 1% at 1 us, so it was not kept. Open.
-- The reference's temperature bench first stopped with an error when the voltage across R left the replica's Vflip by more than 2%, which also withheld the replica swing figure. That check is now the row reference_holds_vflip; it fails at every corner because the replica alone collapses when hot (5852% at tt in the clean-clone CI run of 2026-12-24).
+- The reference's temperature bench first stopped with an error when the voltage across R left the replica's Vflip by more than 2%, which also withheld the replica swing figure. That check is now the row reference_holds_vflip. It first failed at every corner, because the replica alone collapsed when hot (5852% at tt in the first clean-clone CI run of 2026-12-24, before the swing loop). With the swing loop it is met (1.64% at tt in the CI run of 5f0ab8b).
 
 - The tuning staircase's first level was read while the reference was still settling, so the first step read high at every corner and tune_monotonic failed at fast (77.8 MHz at −0.3 V against 76.8 at −0.2 V). Held at fixed levels the fast corner gives 73.50 and 77.89 MHz. The first level is now held for 900 ns and later steps last 115 ns, each read over its last 100 ns.
 - CI took 39 minutes on 8 cores. The whole-oscillator benches now run at a 50 ps maximum step (87.583 against 87.556 MHz and 50.54 against 50.57% duty at tt for 20 ps, 2.4 times faster), the vco bench runs 700 ns and reads 450 to 700 ns (the same frequency as 540 to 980 ns), and the reference loop bench is an ac run.
@@ -136,6 +136,20 @@ None reaches 2, and each moves the swing and the drawn core.
 **frequency_mismatch.** 1. The first cut's 0.098 came down to 0.029 to 0.032 with larger loop-amplifier inputs, trip-current and bias devices, and R at 2.85 µm. 2. The 20/0.25 tuning devices and the smaller Cx took it to 0.035 to 0.036. 3. Swing-amplifier inputs at 16/4 instead of 4/1 (`signoff sim vco --samples 20` at tt on a scratch copy): 0.0346 against 0.0347, so their offset is not the source. The remaining sources are not separated yet.
 
 **flip_tracks_reference_extremes.** The core's swing follows its own timing current and the replica's does not, so at ±0.3 V tuning the core's flip moves 40 to 70% from the replica's. 1. Tails at 1.43 times the timing current and 700 Ω degeneration (steered fraction above 0.9). 2. Steering devices 40/0.5. 3. Steering devices 20/0.25. None moves the figure, because the replica sees no tuning current by design. The tuning range (+30.3 / −32.0% at fast) is met.
+
+## Model
+
+The figures here come from `signoff sim` runs of the model bench on the working tree while the model was built, on top of commit 0d00475, with the core extracted.
+
+**The model ran 3.5% slow when the tuning stage's capacitance was added to Cx.** The ac bench gives 32.5 fF on each timing node at tt, and with it added to the core bench's Cx in the period law the model read 94.9 MHz against 98.4 at zero tuning. A node capacitance to ground also shrinks the jump that the flip couples through Cx, so it shortens the ramp about as much as it slows it. Fix: the core bench loads each timing node with the measured capacitance and the law uses the capacitance that the bench's ramp shows (1.86% worst at tt after this change).
+
+**A switching delay of Q/I + t0 left 3.5% between the core bench's own points at fast.** At fast the flip falls to 43 mV with the core's own current alone, and the delay is a quarter of the period there, so a charge and a fixed time could not follow it. The model read −6.3% at −150 mV. Fix: the switching charge is a quadratic in ln(I/I_nominal), and the staircase gained steps at 0.1 and 0.5 of the tail, where the current changes fastest with the input.
+
+**The reference's dc sweeps converged only through gmin stepping.** Every point of a sweep failed its first Newton iterations, so the tuning stage's three input sweeps took 89 s with the reference in the deck. Fix: the reference bench reports vbt at code 8 and the tuning bench holds the tails' gates at that level (0.2 s). The reference's own sweeps use 15 °C and 60 mV steps.
+
+**Slow corner's first tuning step held two rising edges.** At −0.3 V and slow the clock runs at 43 MHz, and a 50 ns window holds two rising edges, so the step read as stopped. Fix: 70 ns windows on 85 ns steps.
+
+**The model stays about 1% slow at zero tuning.** With the real tuning stage the oscillator ran 98.13 MHz at tt. With ideal sinks carrying the stage's measured mean current (78.7 µA) and no capacitance it ran 97.26 MHz, and with the measured 32.5 fF it ran 96.93 MHz. At fast the stage's mean current in the oscillator at −0.1 V (31.5 µA) agrees with the dc sweep's 31.9 µA, so the mean is right and the share of it that flows while a node ramps is not. The model does not carry that, and it reads −1.0 to −1.4% over most of the sweep at every corner.
 
 ## Layout
 
