@@ -72,9 +72,11 @@ def run_all(benches, corners, runs, reuse=False):
 
 
 def commit():
+    """The commit, and whether sources outside the documents differ from it."""
     done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True)
-    return done.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc", ":!README.md"],
+                           cwd=ROOT, capture_output=True, text=True)
+    return done.stdout.strip() + (" with uncommitted changes to the sources" if dirty.stdout.strip() else "")
 
 
 def write_csv(path, header, rows, source):
