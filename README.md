@@ -2,7 +2,7 @@
 
 hogback is a 100 MHz tunable relaxation oscillator, a hard macro in SKY130 for the PLL of an automotive sensor-interface chip. It is a source-coupled multivibrator: two matched current sources slew one floating timing capacitor Cx, a cross-coupled nfet_01v8_lvt pair switches it, and clamped loads fix the drain swing. The capacitor flips when the ramping source comes within the pair's turn-on step of its gate, so it holds Vflip = Vswing − ΔVgs at each flip and the period is T = 4·Vflip·Cx/I. A replica-clamp reference copies the whole flip (load, clamp, level shifter, an on device and a switching device) and forces its Vflip across a resistor, so I = Vflip/R and the period becomes a multiple of R·Cx. A degenerated differential pair steers extra current into both ends of Cx for tuning, and a 4-bit trim scales every current of the reference.
 
-The core is drawn (`layout/hogback_core.tcl`) and signed off as a drawn block; the other blocks are schematics. The drain swing is held by a loop: the reference sets the level shifters' bias so that the replica's Vflip equals a target that follows neither vdd nor the swing, and the core's shifters share that bias. Several rows are not met yet (see Results and `signoff/pending`).
+The core is drawn (`layout/hogback_core.tcl`) and signed off as a drawn block; the other blocks are schematics. A real-number SystemVerilog model (`model/hogback_vco.sv`) gives the frequency from the tuning voltage, supply, temperature and trim code, with its parameters fitted at each corner to block benches that CI runs, and it carries the records too long for CI. The datasheet is `doc/datasheet.md`. The drain swing is held by a loop: the reference sets the level shifters' bias so that the replica's Vflip equals a target that follows neither vdd nor the swing, and the core's shifters share that bias. Several rows are not met yet (see Results and `signoff/pending`).
 
 ```
  vtune_p/n ─► hogback_tune ──► xa, xb (sink into the ends of Cx)
@@ -35,7 +35,7 @@ Figures come from the clean-clone CI run of 2026-12-24 on commit 5f0ab8b (`.ci/r
 | reference loop phase margin (swing loop held open) | ≥ 60° | 92.6 | 91.9 | 98.6 | yes |
 | reference start-up | 1 | 1 | 1 | 1 | yes |
 | buffer start-up | 1 | 1 | 1 | 1 | yes |
-| model agreement | ≤ 3% | | | | not built |
+| model agreement, largest error over the tuning sweep | ≤ 3% | MODEL-TT | MODEL-SLOW | MODEL-FAST | yes |
 
 The project's own rows, from the same run:
 
@@ -64,13 +64,32 @@ The run ended SIGNOFF OPEN for hogback and SIGNOFF PASS for hogback_core. It too
 
 Outside CI, `make crossings` runs each block's short benches at the corner crossings and all 16 trim codes at the three corners; its record is `doc/crossings.md`, misses included.
 
+## Model and records
+
+The model follows T = 4·Vflip·Cx/I + 2·td term by term: the reference's current as Vflip/R through the trim DAC as built, the degenerated tuning pair solved from its own equation, and the core's flip voltage and switching charge against the current. The model bench (`benches/model.py`, bench `model` in `signoff/hogback.toml`) fits it at each corner to three block benches (the reference with probe loads, the tuning stage alone, and the core with ideal sinks), runs it in Icarus over −0.3 to +0.3 V of tuning in 50 mV steps, runs the whole oscillator on transistors over the same steps, and prints the largest frequency error as model.error_pct together with every fitted parameter. The model and its parameters are described in the datasheet's Model section. The planted fault `tests/faults/trim_reversed.patch` wires the trim bus into the reference in reverse bit order in the top cell. The block benches cannot see it, and the model's agreement must fail.
+
+hogback has no logic: trim and enable are pins. So there is no Icarus reset test, no OpenROAD flow and no logic fault. Icarus runs the model, in the model bench and in the unit tests (`tests/test_model.py`: a known period, the trim bit order, the tuning sign, the corrections, and en holding clk_p low and clk_n high).
+
+The records are make targets outside CI. Each runs the model bench at tt, slow and fast for the parameters, and the drift or trim bench for transistor points, and writes a CSV, a PNG and a summary under `doc/records/`. The committed records were made at commit 501da14 (`make records`, the core extracted):
+
+| record | target | tt | slow | fast |
+| --- | --- | --- | --- | --- |
+| drift from 27 °C, −40 to 125 °C in 1 °C steps, model (drift bench) | `make temperature-sweep` | −6.16% (−6.90) | −5.77% (−6.40) | −6.42% (−7.37) |
+| tuning slope at zero tuning, −0.9 to +0.9 V in 10 mV steps | `make tuning-linearity` | 209 MHz/V | 201 MHz/V | 204 MHz/V |
+| largest deviation of the slope from its value at zero, within ±0.1 V | | −19.0% | −17.1% | −24.8% |
+| largest trim step at 27 °C, model (trim bench) | `make trim-table` | 4.21% (3.97) | 3.98% (3.98) | 4.47% (4.02) |
+
+The drift record misses the ±4% of the drift row at every corner, as the transistors do. The model's largest trim step exceeds 4% at tt and fast, and the transistors' exceeds it at fast only (4.02%). The model reads within 1.8% of every drift point and 2.1% of every trim code. Its tuning slope falls to 2.5 to 5% of its value at zero by ±0.3 V, where the pair is nearly fully steered.
+
 ## Checking it
 
-The project needs the `signoff` command, which runs the benches at the three corners and holds every figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is listed in `signoff/pending`; that list also names the parts not built yet.
+The project needs the `signoff` command, which runs the benches at the three corners and holds every figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is listed in `signoff/pending`.
 
 - `make sim` runs the whole oscillator once at typical and prints its frequency, duty and supply current.
-- `make test` runs the tests of the measurement code, draws the core, then runs `signoff run` whole on `signoff/hogback.toml` and on `signoff/hogback_core.toml`, prints `signoff/pending`, and fails unless both verdicts are SIGNOFF PASS or SIGNOFF OPEN.
-- `.ci/run` installs what the checks use and runs `make test`.
+- `make test` runs the tests of the measurement code and of the model (Icarus), draws the core, then runs `signoff run` whole on `signoff/hogback.toml` and on `signoff/hogback_core.toml`, prints `signoff/pending`, and fails unless both verdicts are SIGNOFF PASS or SIGNOFF OPEN.
+- `.ci/run` installs what the checks use (make, iverilog, pytest, numpy) and runs `make test`.
 - `make crossings` runs the crossing record (not part of CI).
+- `make temperature-sweep`, `make tuning-linearity` and `make trim-table` (or `make records` for all three) write the model's records (not part of CI, about 12 minutes for all three on 6 cores). They plot with matplotlib (`python3 -m pip install matplotlib`).
+- `make startup-plot` redraws the start-up plot of the datasheet.
 
 The design review's cases and the benches that cover them are in `doc/design_review.rst`, and the failures met while designing are in `doc/design_notes.md`.
