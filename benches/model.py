@@ -295,18 +295,19 @@ def measure_model(folder):
     measured = {}
     for millivolts, window in steps.items():
         found, runs = step_clock(folder, window)
-        if not found or not runs:
-            raise MeasureError(f"the oscillator does not run at {millivolts} mV")
-        measured[millivolts] = found
+        measured[millivolts] = found if found and runs else None
     points = [(corner_vdd, corner_temp, 8, millivolts / 1000) for millivolts in measured]
     modelled = run_model(folder, parameters, points)
     error, worst = modelfit.largest_error_pct(modelled, list(measured.values()))
+    if stopped := [millivolts for millivolts, found in measured.items() if found is None]:
+        print(f"model: the transistors give no clock at {', '.join(map(str, stopped))} mV, "
+              "where the error counts as 100%", file=sys.stderr)
 
     figures = {"error_pct": abs(error), "error_signed_pct": error, "worst_mv": list(measured)[worst],
                "dac_fit_error_pct": 100 * dac_error, "pair_fit_error_ua": 1e6 * pair_error}
     for millivolts, model_hz, transistor_hz in zip(measured, modelled, measured.values()):
         name = f"m{-millivolts}" if millivolts < 0 else f"p{millivolts}"
-        figures[f"f_{name}_mhz"] = transistor_hz / 1e6
+        figures[f"f_{name}_mhz"] = (transistor_hz or 0.0) / 1e6
         figures[f"model_{name}_mhz"] = model_hz / 1e6
     figures |= {f"fit_{name.lower()}": value for name, value in parameters.items()}
     (folder / "fit.txt").write_text("".join(f"{name} {value:.9g}\n" for name, value in parameters.items()))

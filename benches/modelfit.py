@@ -6,8 +6,6 @@ import numpy as np
 
 from measure import MeasureError, crossings
 
-KELVIN = 273.15
-
 
 # Least squares
 
@@ -151,21 +149,6 @@ def fit_pair(vd, current):
     return dict(zip(PAIR_NAMES, fitted)), worst
 
 
-def output_conductance(levels, currents):
-    """Relative change of the steered current per volt of timing-node level, from the currents at
-    two or more levels, each an array over the same input points."""
-    levels = np.asarray(levels, dtype=float)
-    stacked = np.array(currents, dtype=float)
-    if len(levels) < 2 or stacked.shape[0] != len(levels):
-        raise MeasureError("the output conductance needs sweeps at two or more timing-node levels")
-    middle = stacked.mean(axis=0)
-    used = middle > 0.05 * np.max(middle)
-    slopes = [np.polyfit(levels, stacked[:, k], 1)[0] / middle[k] for k in np.nonzero(used)[0]]
-    if not slopes:
-        raise MeasureError("no input point steers enough current to read the output conductance")
-    return float(np.median(slopes))
-
-
 # Core waveforms
 
 def flip_times(time, outp, outn):
@@ -264,20 +247,18 @@ def exact_quadratic(offsets, values):
 
 def largest_error_pct(model, transistors):
     """Largest frequency error of the model against the transistors in percent, signed, and its index.
-    Both are lists over the same sweep points."""
-    model = np.asarray(model, dtype=float)
-    transistors = np.asarray(transistors, dtype=float)
+    Both are lists over the same sweep points. A transistor point of None had no clock, and its error
+    counts as 100%, since the model gives a clock there."""
     if len(model) == 0 or len(model) != len(transistors):
         raise MeasureError(f"the model gave {len(model)} frequencies for {len(transistors)} transistor points")
-    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistors))) or np.any(transistors <= 0):
+    model = np.asarray(model, dtype=float)
+    stopped = np.array([value is None for value in transistors])
+    transistors = np.array([1.0 if value is None else value for value in transistors], dtype=float)
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistors))) or np.any(transistors <= 0) or np.any(model <= 0):
         raise MeasureError("a frequency is missing, not finite or not positive")
-    errors = 100 * (model / transistors - 1)
+    errors = np.where(stopped, 100.0, 100 * (model / transistors - 1))
     worst = int(np.argmax(np.abs(errors)))
     return float(errors[worst]), worst
-
-
-def kelvin(celsius):
-    return celsius + KELVIN
 
 
 def within(value, low, high, what):

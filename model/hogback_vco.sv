@@ -56,14 +56,14 @@ module hogback_vco #(
     parameter real FLIP_TC2 = -1.3153e-06,   // 1/K^2
     parameter real FLIP_SUPPLY1 = -0.038193, // 1/V
     parameter real FLIP_SUPPLY2 = 0.066628,  // 1/V^2
+    parameter real FLIP_TRIM1 = -0.056883,   // per neper of the DAC gain against code 8
+    parameter real FLIP_TRIM2 = -0.088428,   // per neper squared
     parameter real DELAY_TC1 = 0.0083957,    // 1/K, switching delay
     parameter real DELAY_TC2 = 3.0257e-05,   // 1/K^2
     parameter real DELAY_SUPPLY1 = -0.07362, // 1/V
-    parameter real FLIP_TRIM1 = -0.056883,   // per neper of the DAC gain against code 8
-    parameter real FLIP_TRIM2 = -0.088428,   // per neper squared
+    parameter real DELAY_SUPPLY2 = 1.2396,   // 1/V^2
     parameter real DELAY_TRIM1 = 0.085158,   // per neper of the DAC gain against code 8
-    parameter real DELAY_TRIM2 = 0.62714,    // per neper squared
-    parameter real DELAY_SUPPLY2 = 1.2396    // 1/V^2
+    parameter real DELAY_TRIM2 = 0.62714     // per neper squared
 ) (
     input real vdd,
     input real vss,
@@ -149,19 +149,29 @@ module hogback_vco #(
     clk_n = 1'b1;
   end
 
+  // an unknown en or trim pin makes both clocks unknown
   always @(en)
-    if (en !== 1'b1) begin
+    if (en === 1'b0) begin
       clk_p = 1'b0;
       clk_n = 1'b1;
+    end else if (en !== 1'b1) begin
+      clk_p = 1'bx;
+      clk_n = 1'bx;
     end
 
   // each half period is computed from the inputs at its start
   always begin
     wait (en === 1'b1);
-    #(0.5e9 * period_s(vdd - vss, vtune_p - vtune_n, temperature, trim0, trim1, trim2, trim3));
-    if (en === 1'b1) begin
-      clk_p = ~clk_p;
-      clk_n = ~clk_n;
+    if ((^{trim3, trim2, trim1, trim0}) === 1'bx) begin
+      clk_p = 1'bx;
+      clk_n = 1'bx;
+      wait (en !== 1'b1 || (^{trim3, trim2, trim1, trim0}) !== 1'bx);
+    end else begin
+      #(0.5e9 * period_s(vdd - vss, vtune_p - vtune_n, temperature, trim0, trim1, trim2, trim3));
+      if (en === 1'b1 && (^{trim3, trim2, trim1, trim0}) !== 1'bx) begin
+        clk_p = (clk_p === 1'b0) ? 1'b1 : 1'b0;
+        clk_n = ~clk_p;
+      end
     end
   end
 

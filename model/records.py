@@ -148,12 +148,10 @@ def tuning_record(corners, folders, out):
         slope = np.gradient(frequencies, tuning)
         at_zero = slope[tuning == 0.0][0]
         deviation = 100 * (slope / at_zero - 1)
-        inner = np.abs(tuning) <= 0.1 + 1e-9
-        summary[corner] = {"slope_at_zero_mhz_per_v": at_zero,
-                           "deviation_within_0p1_pct": deviation[inner][np.argmax(np.abs(deviation[inner]))],
-                           "deviation_within_0p3_pct": deviation[np.abs(tuning) <= 0.3 + 1e-9][np.argmax(np.abs(deviation[np.abs(tuning) <= 0.3 + 1e-9]))],
-                           "deviation_within_0p9_pct": deviation[np.argmax(np.abs(deviation))],
-                           "f_at_zero_mhz": frequencies[tuning == 0.0][0]}
+        summary[corner] = {"slope_at_zero_mhz_per_v": at_zero, "f_at_zero_mhz": frequencies[tuning == 0.0][0]}
+        for bound, name in ((0.1, "0p1"), (0.3, "0p3"), (0.9, "0p9")):
+            inside = deviation[np.abs(tuning) <= bound + 1e-9]
+            summary[corner][f"deviation_within_{name}_pct"] = inside[np.argmax(np.abs(inside))]
         curves[corner] = (frequencies, slope)
         for vd, value, rate in zip(tuning, frequencies, slope):
             rows.append([corner, f"{vd:.2f}", f"{value:.4f}", f"{rate:.2f}"])

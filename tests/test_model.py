@@ -68,9 +68,10 @@ def test_a_garbled_parameter_fails(tmp_path):
         model.run_model(tmp_path, SIMPLE | {"NO_SUCH_PARAMETER": 1.0}, [(1.8, 27.0, 8, 0.0)])
 
 
-def test_enable_holds_the_clocks(tmp_path):
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "enable.vvp"), str(ROOT / "model" / "hogback_vco.sv"),
-                            str(ROOT / "tests" / "cases" / "model" / "enable_tb.sv")], capture_output=True, text=True)
+@pytest.mark.parametrize("bench, passed", [("enable_tb", "enable ok"), ("unknown_pins_tb", "unknown pins ok")])
+def test_pins(tmp_path, bench, passed):
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "pins.vvp"), str(ROOT / "model" / "hogback_vco.sv"),
+                            str(ROOT / "tests" / "cases" / "model" / f"{bench}.sv")], capture_output=True, text=True)
     assert build.returncode == 0, build.stderr
-    run = subprocess.run(["vvp", "-n", str(tmp_path / "enable.vvp")], capture_output=True, text=True)
-    assert run.returncode == 0 and "enable ok" in run.stdout, run.stdout + run.stderr
+    run = subprocess.run(["vvp", "-n", str(tmp_path / "pins.vvp")], capture_output=True, text=True)
+    assert run.returncode == 0 and passed in run.stdout, run.stdout + run.stderr

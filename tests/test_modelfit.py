@@ -69,16 +69,6 @@ def test_fit_pair_refuses_a_falling_or_short_sweep():
         modelfit.fit_pair(vd[:5], modelfit.pair_current(vd[:5], **PAIR))
 
 
-def test_output_conductance_reads_the_relative_slope():
-    base = np.array([10e-6, 50e-6, 100e-6])
-    levels = [0.8, 1.0, 1.2]
-    currents = [base * (1 + 0.1 * (level - 1.0)) for level in levels]
-    assert modelfit.output_conductance(levels, currents) == pytest.approx(0.1, rel=1e-3)
-    assert modelfit.output_conductance(levels[::-1], currents[::-1]) == pytest.approx(0.1, rel=1e-3)
-    with pytest.raises(MeasureError):
-        modelfit.output_conductance([1.0], currents[:1])
-
-
 # core waveforms
 
 def core_waves(period, flip, stop=200e-9, level=1.0, swing=0.35, vdd=1.8):
@@ -170,7 +160,17 @@ def test_largest_error_is_signed_model_over_transistors():
     assert modelfit.largest_error_pct([100e6], [102e6])[0] == pytest.approx(100 * (100 / 102 - 1))
 
 
-@pytest.mark.parametrize("model_hz, transistor_hz", [([], []), ([1e8], [1e8, 1e8]), ([float("nan")], [1e8]), ([1e8], [0.0])])
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_error_counts_a_stopped_clock_as_100_percent(order):
+    model_hz = [50e6, 60e6][::order]
+    transistor_hz = [None, 62e6][::order]
+    error, worst = modelfit.largest_error_pct(model_hz, transistor_hz)
+    assert error == 100.0
+    assert transistor_hz[worst] is None
+
+
+@pytest.mark.parametrize("model_hz, transistor_hz", [([], []), ([1e8], [1e8, 1e8]), ([float("nan")], [1e8]), ([1e8], [0.0]),
+                                                     ([-1e8], [1e8])])
 def test_largest_error_refuses_missing_or_garbled_frequencies(model_hz, transistor_hz):
     with pytest.raises(MeasureError):
         modelfit.largest_error_pct(model_hz, transistor_hz)

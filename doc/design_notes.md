@@ -147,7 +147,7 @@ The figures here come from `signoff sim` runs of the model bench on the working 
 
 **The reference's dc sweeps converged only through gmin stepping.** Every point of a sweep failed its first Newton iterations, so the tuning stage's three input sweeps took 89 s with the reference in the deck. Fix: the reference bench reports vbt at code 8 and the tuning bench holds the tails' gates at that level (0.2 s). The reference's own sweeps use 15 °C and 60 mV steps.
 
-**Slow corner's first tuning step held two rising edges.** At −0.3 V and slow the clock runs at 43 MHz, and a 50 ns window holds two rising edges, so the step read as stopped. Fix: 70 ns windows on 85 ns steps.
+**Slow corner's first tuning step held two rising edges.** At −0.3 V and slow the clock runs at 43 MHz, and a 50 ns window holds two rising edges, so the step read as stopped. The first fix, 70 ns windows on 85 ns steps, failed under the reversed-trim fault in the CI run of ca73acf: the slow corner then runs at code 1, two edges fell in 70 ns again, and the bench stopped with an error instead of failing model_agreement, so the fault counted as not caught. Fix: 100 ns windows on 115 ns steps, which read down to 20 MHz, and a step with no clock on the transistors counts as a 100% error of the model.
 
 **The model stays about 1% slow at zero tuning.** With the real tuning stage the oscillator ran 98.13 MHz at tt. With ideal sinks carrying the stage's measured mean current (78.7 µA) and no capacitance it ran 97.26 MHz, and with the measured 32.5 fF it ran 96.93 MHz. At fast the stage's mean current in the oscillator at −0.1 V (31.5 µA) agrees with the dc sweep's 31.9 µA, so the mean is right and the share of it that flows while a node ramps is not. The model does not carry that, and it reads −1.0 to −1.4% over most of the sweep at every corner.
 
