@@ -2,7 +2,7 @@
 
 hogback is a 100 MHz tunable relaxation oscillator, a hard macro in SKY130 for the PLL of an automotive sensor-interface chip. It is a source-coupled multivibrator: two matched current sources slew one floating timing capacitor Cx, a cross-coupled nfet_01v8_lvt pair switches it, and clamped loads fix the drain swing. The capacitor flips when the ramping source comes within the pair's turn-on step of its gate, so it holds Vflip = Vswing − ΔVgs at each flip and the period is T = 4·Vflip·Cx/I. A replica-clamp reference copies the whole flip (load, clamp, level shifter, an on device and a switching device) and forces its Vflip across a resistor, so I = Vflip/R and the period becomes a multiple of R·Cx. A degenerated differential pair steers extra current into both ends of Cx for tuning, and a 4-bit trim scales every current of the reference.
 
-The core is drawn (`layout/hogback_core.tcl`) and signed off as a drawn block; the other blocks are schematics. A real-number SystemVerilog model (`model/hogback_vco.sv`) gives the frequency from the tuning voltage, supply, temperature and trim code, with its parameters fitted at each corner to block benches that CI runs, and it carries the records too long for CI. The datasheet is `doc/datasheet.md`. The drain swing is held by a loop: the reference sets the level shifters' bias so that the replica's Vflip equals a target that follows neither vdd nor the swing, and the core's shifters share that bias. Several rows are not met yet (see Results and `signoff/pending`).
+The core is drawn (`layout/hogback_core.tcl`) and signed off as a drawn block; the other blocks are schematics. The drain swing is held by a loop: the reference sets the level shifters' bias so that the replica's Vflip equals a target that follows neither vdd nor the swing, and the core's shifters share that bias. A real-number SystemVerilog model (`model/hogback_vco.sv`) gives the frequency from the tuning voltage, supply, temperature and trim code, with its parameters fitted at each corner to block benches that CI runs, and it carries the records too long for CI. The datasheet is `doc/datasheet.md`. Several rows are not met yet (see Results and `signoff/pending`).
 
 ```
  vtune_p/n ─► hogback_tune ──► xa, xb (sink into the ends of Cx)
@@ -70,7 +70,7 @@ The model follows T = 4·Vflip·Cx/I + 2·td term by term: the reference's curre
 
 hogback has no logic: trim and enable are pins. So there is no Icarus reset test, no OpenROAD flow and no logic fault. Icarus runs the model, in the model bench and in the unit tests (`tests/test_model.py`: a known period, the trim bit order, the tuning sign, the corrections, and en holding clk_p low and clk_n high).
 
-The records are make targets outside CI. Each runs the model bench at tt, slow and fast for the parameters, and the drift or trim bench for transistor points, and writes a CSV, a PNG and a summary under `doc/records/`. The committed records were made at commit 501da14 (`make records`, the core extracted):
+The records are make targets outside CI. Each runs the model bench at tt, slow and fast for the parameters, and the drift or trim bench for transistor points, and writes a CSV, a PNG and a summary under `doc/records/`. The committed records were made at commit d649e52 (`make records`, the core extracted):
 
 | record | target | tt | slow | fast |
 | --- | --- | --- | --- | --- |

@@ -176,15 +176,15 @@ Start-up from enable. Made by `make startup-plot` from the signoff sim of the st
 
 ![frequency against temperature](records/temperature.png)
 
-Frequency against temperature at code 8 and zero tuning, from −40 to 125 °C in 1 °C steps, with the transistor points of the drift bench beside the model's curve (`make temperature-sweep`, doc/records/temperature.csv, made at commit 501da14 with the model fitted at each corner, extracted core for the transistor points). Read off the curve, the drift from 27 °C is −6.16% at tt, −5.77% at slow and −6.42% at fast, each at 125 °C, against the drift bench's −6.90, −6.40 and −7.37%. Both miss the ±4% of the drift row. The model lies within 1.8% of every transistor point, and it reads the drift 0.6 to 1.0% smaller, because the core bench carries the switching delay's temperature coefficient (0.84%/K at tt) from three temperatures only.
+Frequency against temperature at code 8 and zero tuning, from −40 to 125 °C in 1 °C steps, with the transistor points of the drift bench beside the model's curve (`make temperature-sweep`, doc/records/temperature.csv, made at commit d649e52 with the model fitted at each corner, extracted core for the transistor points). Read off the curve, the drift from 27 °C is −6.16% at tt, −5.77% at slow and −6.42% at fast, each at 125 °C, against the drift bench's −6.90, −6.40 and −7.37%. Both miss the ±4% of the drift row. The model lies within 1.8% of every transistor point, and it reads the drift 0.6 to 1.0% smaller, because the core bench carries the switching delay's temperature coefficient (0.84%/K at tt) from three temperatures only.
 
 ![tuning curve and slope](records/tuning.png)
 
-Frequency and slope against vtune_p − vtune_n from −0.9 to +0.9 V in 10 mV steps at code 8 (`make tuning-linearity`, doc/records/tuning.csv, model only, made at commit 501da14). The slope at zero tuning is 209 MHz/V at tt, 201 MHz/V at slow and 204 MHz/V at fast. It peaks just below zero and falls by 19% (tt), 17% (slow) and 25% (fast) within ±0.1 V, and the curve saturates beyond about ±0.25 V, where one device of each pair carries the whole tail. At ±0.3 V the slope has fallen to 2.5 to 5% of its value at zero. A PLL's loop should therefore be designed for the slope at its lock point, which can lie anywhere from 209 MHz/V down to a few MHz/V near the ends of the range. The model gives +38.8 / −39.3% at ±0.3 V at tt (the transistors +38.2 / −40.1%). Beyond ±0.3 V the model has not been compared with transistors.
+Frequency and slope against vtune_p − vtune_n from −0.9 to +0.9 V in 10 mV steps at code 8 (`make tuning-linearity`, doc/records/tuning.csv, model only, made at commit d649e52). The slope at zero tuning is 209 MHz/V at tt, 201 MHz/V at slow and 204 MHz/V at fast. It peaks just below zero and falls by 19% (tt), 17% (slow) and 25% (fast) within ±0.1 V, and the curve saturates beyond about ±0.25 V, where one device of each pair carries the whole tail. At ±0.3 V the slope has fallen to 2.5 to 5% of its value at zero. A PLL's loop should therefore be designed for the slope at its lock point, which can lie anywhere from 209 MHz/V down to a few MHz/V near the ends of the range. The model gives +38.8 / −39.3% at ±0.3 V at tt (the transistors +38.2 / −40.1%). Beyond ±0.3 V the model has not been compared with transistors.
 
 ![trim table](records/trim.png)
 
-Frequency at all 16 codes at 27 °C and zero tuning, from the model with the trim bench's transistor points beside it (`make trim-table`, doc/records/trim.csv, made at commit 501da14, extracted core for the transistor points). The transistors' largest step is 3.97% at tt, 3.98% at slow and 4.02% at fast, so the trim-step row fails at fast. The model's largest step is 4.21%, 3.98% and 4.47%, and the model lies within 2.1% of every transistor code. Its corrections against the code are fitted through codes 0, 8 and 15 only, so it places the steps between those codes less well than the totals.
+Frequency at all 16 codes at 27 °C and zero tuning, from the model with the trim bench's transistor points beside it (`make trim-table`, doc/records/trim.csv, made at commit d649e52, extracted core for the transistor points). The transistors' largest step is 3.97% at tt, 3.98% at slow and 4.02% at fast, so the trim-step row fails at fast. The model's largest step is 4.21%, 3.98% and 4.47%, and the model lies within 2.1% of every transistor code. Its corrections against the code are fitted through codes 0, 8 and 15 only, so it places the steps between those codes less well than the totals.
 
 ## From the bipolar multivibrator to 1.8 V CMOS
 
@@ -199,7 +199,7 @@ The tuning stage keeps the thesis's degenerated differential pair (Section 3.3),
 
 ## Model
 
-model/hogback_vco.sv is a real-number SystemVerilog model of the macro with the same ports. vdd, vss, vtune_p and vtune_n are `real` inputs, en and the trim pins are logic, and the die temperature is the variable `temperature` (°C), which a testbench sets by hierarchical reference. It computes each half period from the inputs at the start of that half period and toggles clk_p and clk_n. With en low it holds clk_p low and clk_n high, as the buffers do. There is no logic in the macro, so the model has no reset and no state beyond the two clocks.
+model/hogback_vco.sv is a real-number SystemVerilog model of the macro with the same ports. vdd, vss, vtune_p and vtune_n are `real` inputs, en and the trim pins are logic, and the die temperature is the variable `temperature` (°C), which a testbench sets by hierarchical reference. It computes each half period from the inputs at the start of that half period and toggles clk_p and clk_n. With en low it holds clk_p low and clk_n high, as the buffers do. An unknown en or trim pin makes both clocks unknown until the pin is known again. There is no logic in the macro, so the model has no reset and no state beyond the two clocks.
 
 The model follows the period law with each term from the circuit:
 
@@ -212,7 +212,7 @@ Then T = 4·Vflip·C_CORE/I + 2·td.
 
 The parameters are fitted at each corner by the model bench (benches/model.py), which CI runs at tt, slow and fast. It runs three block benches through the corner's models and netlists: the reference alone with a copy of a fixed source and of a tuning half tail as probe loads (benches/model_ref.sp, all 16 codes, −40 to 125 °C, 1.62 to 1.98 V), the tuning stage alone with its tails biased at the reference's vbt and its drains held at three timing-node levels (benches/model_tune.sp, −0.9 to +0.9 V in 25 mV steps, and its load at 100 MHz), and the core with the reference, the buffers and their clock loads, with ideal sinks standing in for the tuning stage and the stage's measured capacitance on each timing node (benches/model_core.sp, seven sink levels at the corner, then one level each at the two other temperatures, the two other supplies, and codes 0 and 15). It then runs the model in Icarus over the tuning sweep and the whole oscillator on transistors over the same sweep (benches/model_vco.sp, −0.3 to +0.3 V in 50 mV steps, code 8) and prints the largest frequency error. The bench writes no cache and reads no other bench's results. Each run takes about 90 s on two cores.
 
-The defaults in the model are the tt fit of the run that made the records below (signoff sim of the model bench at tt on commit 7886913, extracted core):
+The defaults in the model are the tt fit of the run that made the records in Plots (signoff sim of the model bench at tt on commit d649e52, extracted core):
 
 | Parameter | Meaning | tt value | Unit | Bench |
 | --- | --- | --- | --- | --- |
