@@ -274,7 +274,7 @@ A parameter set for another corner is the fit.txt that the model bench writes in
 | slow | −1.32% | −50 mV | MODEL-CI |
 | fast | −2.40% | −150 mV | MODEL-CI |
 
-The model runs about 1% slow over most of the sweep at every corner. With the real tuning stage the oscillator runs 0.9% faster at tt than with ideal sinks that carry the stage's measured mean current, so part of the stage's current flows while its node ramps in a way that the model does not carry (see the design notes). The error at fast peaks where the fixed source alone is a large share of the current and the switching delay is a quarter of the period. The model's agreement is measured over the tuning sweep at code 8 only. Against the trim table and the drift bench it stays within about 2% (the records below), and beyond ±0.3 V it has not been compared with transistors.
+The model runs about 1% slow over most of the sweep at every corner. With the real tuning stage the oscillator runs 0.9% faster at tt than with ideal sinks that carry the stage's measured mean current, so the stage's current while its own node ramps differs from its mean, and the model does not carry that (see the design notes). The error at fast peaks where the fixed source alone is a large share of the current and the switching delay is a quarter of the period. The model's agreement is measured over the tuning sweep at code 8 only. Against the trim table and the drift bench it stays within about 2% (see Plots), and beyond ±0.3 V it has not been compared with transistors.
 
 The planted fault tests/faults/trim_reversed.patch wires the trim bus into the reference in reverse bit order in the top cell. The block benches instantiate the blocks with their own pins and cannot see it, and the whole oscillator at code 8 then runs at code 1. In a signoff sim of the model bench at tt on the patched copy the model read 30.7% above the transistors, and CI runs the fault against model_agreement.
 
