@@ -15,7 +15,7 @@ The core is drawn (`layout/hogback_core.tcl`) and signed off as a drawn block; t
 
 ## Results
 
-Figures come from the clean-clone CI run of 2026-12-24 on commit 5f0ab8b (`.ci/run` on the committed sources, which runs `signoff run` whole on both configurations). Every row that names hogback_core (centre frequency, trim reach, duty, duty over mismatch) and every whole-oscillator bench use the core extracted from its layout; the other blocks are schematics. A figure marked tt is at 1.8 V and 27 °C; slow is ss, 1.62 V, −40 °C with resistors and capacitors high; fast is ff, 1.98 V, 125 °C with them low.
+Figures come from the clean-clone CI run of 2026-12-25 on commit a4d7b19 (`.ci/run` on the committed sources, which runs `signoff run` whole on both configurations). The circuits are those of commit 5f0ab8b, whose CI run gave the same figures. Every row that names hogback_core (centre frequency, trim reach, duty, duty over mismatch) and every whole-oscillator bench use the core extracted from its layout; the other blocks are schematics. A figure marked tt is at 1.8 V and 27 °C; slow is ss, 1.62 V, −40 °C with resistors and capacitors high; fast is ff, 1.98 V, 125 °C with them low.
 
 | row | limit | tt | slow | fast | met |
 | --- | --- | --- | --- | --- | --- |
@@ -35,7 +35,7 @@ Figures come from the clean-clone CI run of 2026-12-24 on commit 5f0ab8b (`.ci/r
 | reference loop phase margin (swing loop held open) | ≥ 60° | 92.6 | 91.9 | 98.6 | yes |
 | reference start-up | 1 | 1 | 1 | 1 | yes |
 | buffer start-up | 1 | 1 | 1 | 1 | yes |
-| model agreement, largest error over the tuning sweep | ≤ 3% | MODEL-TT | MODEL-SLOW | MODEL-FAST | yes |
+| model agreement, largest error over the tuning sweep | ≤ 3% | 1.42 | 1.32 | 2.44 | yes |
 
 The project's own rows, from the same run:
 
@@ -58,9 +58,9 @@ The project's own rows, from the same run:
 | steered fraction of the tuning tail at ±0.3 V, worst | ≥ 0.85 | | | 0.986 / −0.912 |
 | tuning tail headroom, worst | ≥ 0 mV | | 4.2 | |
 
-The rows not met are listed with their reasons in `signoff/pending`, and the attempts made on each are in `doc/design_notes.md`. The planted reference without its start-up leg fails reference_startup, as it must. The drawn core's own configuration (`signoff/hogback_core.toml`) ended SIGNOFF PASS in the same run: DRC, LVS and pex clean, the planted single-orientation Cx caught by LVS, core area 10411 µm², 591.2 fF of wiring, and core_duty 50.62 / 50.65 / 50.05% at tt / slow / fast on the extracted core. In the previous clean-clone CI run, with Cx at 18.5 µm, the extracted core ran 12% slower than its schematic (87.4 against 99.5 MHz at tt), so Cx was sized on the extracted core (17 × 17 µm for each half).
+The rows not met are listed with their reasons in `signoff/pending`, and the attempts made on each are in `doc/design_notes.md`. Both planted faults of the circuits are caught: the reference without its start-up leg fails reference_startup, and the trim bus wired in reverse bit order fails model_agreement at every corner (the model 29.9 to 32.8% above the transistors). The drawn core's own configuration (`signoff/hogback_core.toml`) ended SIGNOFF PASS in the same run: DRC, LVS and pex clean, the planted single-orientation Cx caught by LVS, core area 10411 µm², 591.2 fF of wiring, and core_duty 50.62 / 50.65 / 50.05% at tt / slow / fast on the extracted core. In an earlier clean-clone CI run, with Cx at 18.5 µm, the extracted core ran 12% slower than its schematic (87.4 against 99.5 MHz at tt), so Cx was sized on the extracted core (17 × 17 µm for each half).
 
-The run ended SIGNOFF OPEN for hogback and SIGNOFF PASS for hogback_core. It took 22 min 17 s of wall time on 8 cores (135 CPU minutes), inside the 25-minute budget that keeps a 2-core machine inside CI's 120-minute limit. A second clean-clone run, on commit 43bfcf9 (comments and documents changed since), gave the same figures and verdicts in 22 min 34 s.
+The run ended SIGNOFF OPEN for hogback and SIGNOFF PASS for hogback_core. It took 18 min 9 s of wall time on 8 cores, inside the 25-minute budget that keeps a 2-core machine inside CI's 120-minute limit. The run before it, on commit ca73acf, ended SIGNOFF FAIL in 20 min 46 s, because under the reversed-trim fault the model bench stopped with an error at slow instead of failing its row (see the design notes). The last run before the model, on commit 5f0ab8b, took 22 min 17 s.
 
 Outside CI, `make crossings` runs each block's short benches at the corner crossings and all 16 trim codes at the three corners; its record is `doc/crossings.md`, misses included.
 

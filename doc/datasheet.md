@@ -66,30 +66,30 @@ The sign-off corners are:
 
 ## Electrical characteristics
 
-The figures come from the clean-clone CI run of commit 5f0ab8b, which runs `signoff run` whole on signoff/hogback.toml and signoff/hogback_core.toml. "Extracted core" means a whole-oscillator testbench with hogback_core extracted from its layout and the other blocks as schematics. A block testbench simulates its block alone as a schematic. Min and max are taken over the three corners, with the corner that gives them, and typ is the tt figure. A figure of 1 is a pass at that corner. For rows judged over fixed-seed mismatch samples, typ gives the range of the 20 tt samples.
+The figures come from the clean-clone CI run of commit a4d7b19 (2026-12-25), which runs `signoff run` whole on signoff/hogback.toml and signoff/hogback_core.toml. "Extracted core" means a whole-oscillator testbench with hogback_core extracted from its layout and the other blocks as schematics. A block testbench simulates its block alone as a schematic. Min and max are taken over the three corners, with the corner that gives them, and typ is the tt figure. A figure of 1 is a pass at that corner. For rows judged over fixed-seed mismatch samples, typ gives the range of the 20 tt samples.
 
 ### Specification rows
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Met | Source |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| function | both clocks toggle within 10% of each rail and stay complementary, zero tuning, code 8 | 1 | 1 | 1 | 1, at tt alone and at every corner | yes | CI run of 5f0ab8b, extracted core |
-| centre frequency | zero tuning, code 8 | 81.56 MHz (slow) | 98.29 MHz | 117.86 MHz (fast) | 80 to 120 MHz | yes | CI run of 5f0ab8b, extracted core |
-| trim reach | nearest code to 100 MHz at 27 °C, zero tuning | 0.20% (slow) | 1.68% | 1.68% (tt) | ≤ 2% | yes | CI run of 5f0ab8b, extracted core |
-| drift | −40 to 125 °C against 27 °C | −7.37% (fast) | −6.90% | −6.40% (slow) | ±4% | no | CI run of 5f0ab8b, extracted core |
-| drift, stretch goal | as above | −7.37% (fast) | −6.90% | −6.40% (slow) | ±1.5% | no, stretch | CI run of 5f0ab8b, extracted core |
-| supply change | 1.98 V against 1.62 V | 1.95% (slow) | 2.04% | 2.33% (fast) | ±2% | no (tt, fast) | CI run of 5f0ab8b, extracted core |
-| tuning up | +0.3 V differential through 10 kΩ | +30.3% (fast) | +38.2% | +45.0% (slow) | ≥ +25% | yes | CI run of 5f0ab8b, extracted core |
-| tuning down | −0.3 V differential through 10 kΩ | −47.1% (slow) | −40.1% | −32.0% (fast) | ≤ −25% | yes | CI run of 5f0ab8b, extracted core |
-| tuning monotonic | −0.3 to +0.3 V in 0.1 V steps | 1 | 1 | 1 | 1 | yes | CI run of 5f0ab8b, extracted core |
-| duty | worst of clk_p and clk_n at vdd/2 | 50.03% (fast) | 50.63% | 50.64% (slow) | 47 to 53% | yes | CI run of 5f0ab8b, extracted core |
-| duty over mismatch | 20 samples at each corner | 48.26% (fast) | 50.41 to 52.20% | 53.17% (slow) | 47 to 53% | no (2 slow samples) | CI run of 5f0ab8b, extracted core |
-| start-up | frequency 1 µs after en rises, against the settled frequency | 0.0056% (fast) | 0.0095% | 0.0095% (tt) | ≤ 1% | yes | CI run of 5f0ab8b, extracted core |
-| supply current | running, both clocks loaded, tt only | | 1.249 mA | | ≤ 2.5 mA | yes | CI run of 5f0ab8b, extracted core |
-| period jitter, stretch goal | estimate from .noise of the sources and of the pair at its switching point, referred through the ramp slope | 19.6 ps (slow) | 19.7 ps | 23.3 ps (fast) | ≤ 5 ps rms | no, stretch | CI run of 5f0ab8b, extracted core |
-| reference loop phase margin | swing loop held open | 91.9° (slow) | 92.6° | 98.6° (fast) | ≥ 60° | yes | CI run of 5f0ab8b, reference schematic |
-| reference start-up | after enable and after a slow supply ramp | 1 | 1 | 1 | 1 | yes | CI run of 5f0ab8b, reference schematic |
-| buffer start-up | from power-up with either input state | 1 | 1 | 1 | 1 | yes | CI run of 5f0ab8b, buffer schematic |
-| model agreement | largest frequency error of the model over the tuning sweep | MODEL-FIGURES | MODEL-FIGURES | MODEL-FIGURES | ≤ 3% | not built | SystemVerilog model against transistors |
+| function | both clocks toggle within 10% of each rail and stay complementary, zero tuning, code 8 | 1 | 1 | 1 | 1, at tt alone and at every corner | yes | CI run of a4d7b19, extracted core |
+| centre frequency | zero tuning, code 8 | 81.56 MHz (slow) | 98.29 MHz | 117.86 MHz (fast) | 80 to 120 MHz | yes | CI run of a4d7b19, extracted core |
+| trim reach | nearest code to 100 MHz at 27 °C, zero tuning | 0.20% (slow) | 1.68% | 1.68% (tt) | ≤ 2% | yes | CI run of a4d7b19, extracted core |
+| drift | −40 to 125 °C against 27 °C | −7.37% (fast) | −6.90% | −6.40% (slow) | ±4% | no | CI run of a4d7b19, extracted core |
+| drift, stretch goal | as above | −7.37% (fast) | −6.90% | −6.40% (slow) | ±1.5% | no, stretch | CI run of a4d7b19, extracted core |
+| supply change | 1.98 V against 1.62 V | 1.95% (slow) | 2.04% | 2.33% (fast) | ±2% | no (tt, fast) | CI run of a4d7b19, extracted core |
+| tuning up | +0.3 V differential through 10 kΩ | +30.3% (fast) | +38.2% | +45.0% (slow) | ≥ +25% | yes | CI run of a4d7b19, extracted core |
+| tuning down | −0.3 V differential through 10 kΩ | −47.1% (slow) | −40.1% | −32.0% (fast) | ≤ −25% | yes | CI run of a4d7b19, extracted core |
+| tuning monotonic | −0.3 to +0.3 V in 0.1 V steps | 1 | 1 | 1 | 1 | yes | CI run of a4d7b19, extracted core |
+| duty | worst of clk_p and clk_n at vdd/2 | 50.03% (fast) | 50.63% | 50.64% (slow) | 47 to 53% | yes | CI run of a4d7b19, extracted core |
+| duty over mismatch | 20 samples at each corner | 48.26% (fast) | 50.41 to 52.20% | 53.17% (slow) | 47 to 53% | no (2 slow samples) | CI run of a4d7b19, extracted core |
+| start-up | frequency 1 µs after en rises, against the settled frequency | 0.0056% (fast) | 0.0095% | 0.0095% (tt) | ≤ 1% | yes | CI run of a4d7b19, extracted core |
+| supply current | running, both clocks loaded, tt only | | 1.249 mA | | ≤ 2.5 mA | yes | CI run of a4d7b19, extracted core |
+| period jitter, stretch goal | estimate from .noise of the sources and of the pair at its switching point, referred through the ramp slope | 19.6 ps (slow) | 19.7 ps | 23.3 ps (fast) | ≤ 5 ps rms | no, stretch | CI run of a4d7b19, extracted core |
+| reference loop phase margin | swing loop held open | 91.9° (slow) | 92.6° | 98.6° (fast) | ≥ 60° | yes | CI run of a4d7b19, reference schematic |
+| reference start-up | after enable and after a slow supply ramp | 1 | 1 | 1 | 1 | yes | CI run of a4d7b19, reference schematic |
+| buffer start-up | from power-up with either input state | 1 | 1 | 1 | 1 | yes | CI run of a4d7b19, buffer schematic |
+| model agreement | largest frequency error of the model over −0.3 to +0.3 V of tuning in 50 mV steps, code 8 | 1.32% (slow) | 1.42% | 2.44% (fast) | ≤ 3% | yes | CI run of a4d7b19, model against the extracted core |
 
 The jitter figure is an estimate. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the bench takes the .noise of the timing node at its switching point and refers it through the ramp slope.
 
@@ -97,38 +97,35 @@ The jitter figure is an estimate. ngspice has no periodic noise analysis and its
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Met | Source |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| flip against the reference | Cx voltage at each flip against the reference's Vflip | +3.45% (slow) | +5.27% | +5.27% (tt) | ±2% | no | CI run of 5f0ab8b, extracted core |
-| flip against the replica at the extremes | ±0.3 V tuning and codes 0 and 15, worst | −67.9% (fast) | −48.3% | −38.8% (slow) | ±2% | no | CI run of 5f0ab8b, extracted core |
-| drain swing | on-level drop of a core drain below vdd | 0.332 V (fast) | 0.375 V | 0.398 V (slow) | 0.28 to 0.45 V | yes | CI run of 5f0ab8b, extracted core |
-| drain off level | against vdd | −0.5 mV (tt) | −0.5 mV | 4.4 mV (fast) | ±10 mV | yes | CI run of 5f0ab8b, extracted core |
-| clamp-gate settling | within 10 mV after a drain step | 409 ps (slow) | 458 ps | 606 ps (fast) | ≤ 300 ps | no | CI run of 5f0ab8b, extracted core |
-| balanced loop gain | codes 0, 8 and 15, tuning −0.3, 0 and +0.3 V, worst | 1.65 (fast) | 2.59 | 2.83 (slow) | ≥ 2 | no (fast) | CI run of 5f0ab8b, extracted core |
-| swing loop phase margin | reference loop closed | 66.1° (slow) | 79.8° | 79.8° (tt) | ≥ 60° | yes | CI run of 5f0ab8b, reference schematic |
-| swing loop start-up | replica's Vflip within 1% of final 1 µs after enable | 1 | 1 | 1 | 1 | yes | CI run of 5f0ab8b, reference schematic |
-| replica swing | at 27 °C | 0.363 V (fast) | 0.383 V | 0.403 V (slow) | 0.28 to 0.45 V | yes | CI run of 5f0ab8b, reference schematic |
-| reference holds Vflip | voltage across R against the replica's Vflip, −40 to 125 °C | 1.64% (tt) | 1.64% | 1.81% (slow) | ≤ 2% | yes | CI run of 5f0ab8b, reference schematic |
-| largest trim step | 16 codes at 27 °C, zero tuning | 3.97% (tt) | 3.97% | 4.02% (fast) | ≤ 4% | no (fast) | CI run of 5f0ab8b, extracted core |
-| frequency spread from mismatch | σ/mean of 20 samples, zero tuning, code 8 | 0.0347 (tt) | 0.0347 | 0.0365 (fast) | ≤ 0.02 | no | CI run of 5f0ab8b, extracted core |
-| start-up over temperature | at −40, 27, 85 and 125 °C at each corner, worst | | | 0.0095% (tt, 27 °C) | ≤ 1% | yes | CI run of 5f0ab8b, extracted core |
-| restart after an enable pulse | frequency 1 µs after a 20 ns low pulse of en | ¹ | 0.0030% | ¹ | ≤ 1% | yes | tt from the signoff sim of the startup bench at tt on commit 0d00475, extracted core, and the verdict at slow and fast from the CI run of 5f0ab8b |
-| start with a ramped supply | en tied to a supply ramped over 1 µs | ¹ | ¹ | ¹ | 1 | yes | CI run of 5f0ab8b, extracted core |
-| tuning, 0.85 V common mode | up and down at ±0.3 V, monotonic | ¹ | ¹ | ¹ | ≥ +25%, ≤ −25%, 1 | yes | CI run of 5f0ab8b, extracted core |
-| tuning, 1.05 V common mode | up and down at ±0.3 V, monotonic | ¹ | ¹ | ¹ | ≥ +25%, ≤ −25%, 1 | yes | CI run of 5f0ab8b, extracted core |
-| tuning over the whole input range | −0.9 to +0.9 V in 0.1 V steps, common mode 0.85 and 1.05 V, clocks running and never falling by more than 0.1% per step | 1 | 1 | 1 | 1 | yes | CI run of 5f0ab8b, extracted core |
-| steered fraction at +0.3 V | worst of codes 0, 8 and 15, common mode and timing-node level | 0.986 (fast) ² | | | ≥ 0.85 | yes | CI run of 5f0ab8b, tuning stage schematic |
-| steered fraction at −0.3 V | as above | | | −0.912 (fast) ² | ≤ −0.85 | yes | CI run of 5f0ab8b, tuning stage schematic |
-| tuning stage monotonic | smallest rise of each pair's sink per 50 mV step from −0.9 to +0.9 V | ¹ | ¹ | ¹ | ≥ −0.01% | yes | CI run of 5f0ab8b, tuning stage schematic |
-| tuning tail headroom | Vds less Vdsat of the half tails, worst | 4.2 mV (slow) ² | | | ≥ 0 mV | yes | CI run of 5f0ab8b, tuning stage schematic |
-| steering device headroom | at the timing node's low point, vtune −0.3 to +0.3 V | ¹ | ¹ | ¹ | ≥ 0 mV | yes | CI run of 5f0ab8b, tuning stage schematic |
-| buffer duty | clk_p from an ideal 50% core swing | ¹ | ¹ | ¹ | 49 to 51% | yes | CI run of 5f0ab8b, buffer schematic |
-| clk_p with en low | | ¹ | ¹ | ¹ | ≤ 0.16 V | yes | CI run of 5f0ab8b, extracted core |
-| clk_n with en low | | ¹ | ¹ | ¹ | ≥ 1.46 V | yes | CI run of 5f0ab8b, extracted core |
-| supply current with en low | tt only | | ¹ | | ≤ 1 µA | yes | CI run of 5f0ab8b, extracted core |
+| flip against the reference | Cx voltage at each flip against the reference's Vflip | +3.45% (slow) | +5.27% | +5.27% (tt) | ±2% | no | CI run of a4d7b19, extracted core |
+| flip against the replica at the extremes | ±0.3 V tuning and codes 0 and 15, worst | −67.9% (fast) | −48.3% | −38.8% (slow) | ±2% | no | CI run of a4d7b19, extracted core |
+| drain swing | on-level drop of a core drain below vdd | 0.332 V (fast) | 0.375 V | 0.398 V (slow) | 0.28 to 0.45 V | yes | CI run of a4d7b19, extracted core |
+| drain off level | against vdd | −0.5 mV (tt) | −0.5 mV | 4.4 mV (fast) | ±10 mV | yes | CI run of a4d7b19, extracted core |
+| clamp-gate settling | within 10 mV after a drain step | 409 ps (slow) | 458 ps | 606 ps (fast) | ≤ 300 ps | no | CI run of a4d7b19, extracted core |
+| balanced loop gain | codes 0, 8 and 15, tuning −0.3, 0 and +0.3 V, worst | 1.65 (fast) | 2.59 | 2.83 (slow) | ≥ 2 | no (fast) | CI run of a4d7b19, extracted core |
+| swing loop phase margin | reference loop closed | 66.1° (slow) | 79.8° | 79.8° (tt) | ≥ 60° | yes | CI run of a4d7b19, reference schematic |
+| swing loop start-up | replica's Vflip within 1% of final 1 µs after enable | 1 | 1 | 1 | 1 | yes | CI run of a4d7b19, reference schematic |
+| replica swing | at 27 °C | 0.363 V (fast) | 0.383 V | 0.403 V (slow) | 0.28 to 0.45 V | yes | CI run of a4d7b19, reference schematic |
+| reference holds Vflip | voltage across R against the replica's Vflip, −40 to 125 °C | 1.64% (tt) | 1.64% | 1.81% (slow) | ≤ 2% | yes | CI run of a4d7b19, reference schematic |
+| largest trim step | 16 codes at 27 °C, zero tuning | 3.97% (tt) | 3.97% | 4.02% (fast) | ≤ 4% | no (fast) | CI run of a4d7b19, extracted core |
+| frequency spread from mismatch | σ/mean of 20 samples, zero tuning, code 8 | 0.0347 (tt) | 0.0347 | 0.0365 (fast) | ≤ 0.02 | no | CI run of a4d7b19, extracted core |
+| start-up over temperature | at −40, 27, 85 and 125 °C at each corner, worst | | | 0.0095% (tt, 27 °C) | ≤ 1% | yes | CI run of a4d7b19, extracted core |
+| restart after an enable pulse | frequency 1 µs after a 20 ns low pulse of en | 0.0030% (tt) | 0.0030% | 0.0115% (slow) | ≤ 1% | yes | CI run of a4d7b19, extracted core |
+| start with a ramped supply | en tied to a supply ramped over 1 µs | 1 | 1 | 1 | 1 | yes | CI run of a4d7b19, extracted core |
+| tuning, 0.85 V common mode | up and down at ±0.3 V, monotonic | +30.1% up (fast), −46.3% down (slow) | +38.1%, −39.6%, 1 | +45.2% up (slow), −31.6% down (fast) | ≥ +25%, ≤ −25%, 1 | yes | CI run of a4d7b19, extracted core |
+| tuning, 1.05 V common mode | up and down at ±0.3 V, monotonic | +30.7% up (fast), −47.5% down (slow) | +38.5%, −40.4%, 1 | +45.6% up (slow), −32.2% down (fast) | ≥ +25%, ≤ −25%, 1 | yes | CI run of a4d7b19, extracted core |
+| tuning over the whole input range | −0.9 to +0.9 V in 0.1 V steps, common mode 0.85 and 1.05 V, clocks running and never falling by more than 0.1% per step | 1 | 1 | 1 | 1 | yes | CI run of a4d7b19, extracted core |
+| steered fraction at +0.3 V | worst of codes 0, 8 and 15, common mode and timing-node level | 0.986 (fast) | 1.011 | 1.022 (slow) | ≥ 0.85 | yes | CI run of a4d7b19, tuning stage schematic |
+| steered fraction at −0.3 V | as above | −0.953 (slow) | −0.941 | −0.912 (fast) | ≤ −0.85 | yes | CI run of a4d7b19, tuning stage schematic |
+| tuning stage monotonic | smallest rise of each pair's sink per 50 mV step from −0.9 to +0.9 V | 0% (slow) | 0.000000025% | 0.0000047% (fast) | ≥ −0.01% | yes | CI run of a4d7b19, tuning stage schematic |
+| tuning tail headroom | Vds less Vdsat of the half tails, worst | 4.2 mV (slow) | 33.4 mV | 61.4 mV (fast) | ≥ 0 mV | yes | CI run of a4d7b19, tuning stage schematic |
+| steering device headroom | at the timing node's low point, vtune −0.3 to +0.3 V | 116.2 mV (slow) | 222.8 mV | 315.2 mV (fast) | ≥ 0 mV | yes | CI run of a4d7b19, tuning stage schematic |
+| buffer duty | clk_p from an ideal 50% core swing | 49.71% (slow) | 50.10% | 50.10% (tt) | 49 to 51% | yes | CI run of a4d7b19, buffer schematic |
+| clk_p with en low | | 0.00000072 mV (slow) | 0.00018 mV | 0.25 mV (fast) | ≤ 0.16 V | yes | CI run of a4d7b19, extracted core |
+| clk_n with en low | equals vdd | 1.62 V (slow) | 1.80 V | 1.98 V (fast) | ≥ 1.46 V | yes | CI run of a4d7b19, extracted core |
+| supply current with en low | tt only | | 2.2 nA | | ≤ 1 µA | yes | CI run of a4d7b19, extracted core |
 
-¹ The results record of that run keeps no figure for this row. The run ended SIGNOFF OPEN, which means every failing row is listed in signoff/pending, and this row is not, so it passed wherever it is judged.
-² The record keeps this row's figure at this corner only. The row passed at the other two.
-
-The restart row's tt figure comes from the same run as the start-up plot below, which gave the start-up row's 0.0095% at tt again. Its circuits are those of 5f0ab8b, since only comments changed between the two commits.
+The circuits have not changed since commit 5f0ab8b, and that commit's clean-clone CI run gave the same figures for every row that the README recorded from it.
 
 ### The drawn core
 
@@ -145,7 +142,7 @@ The drawn core's own configuration (signoff/hogback_core.toml) ended SIGNOFF PAS
 
 ### Rows not met
 
-Each unmet row is printed with its figure from the CI run of 5f0ab8b and the reason recorded in signoff/pending. The attempts on each are in doc/design_notes.md.
+Each unmet row is printed with its figure from the CI run of a4d7b19 and the reason recorded in signoff/pending. The attempts on each are in doc/design_notes.md.
 
 | Row | Figure | Reason |
 | --- | --- | --- |
@@ -270,11 +267,11 @@ A parameter set for another corner is the fit.txt that the model bench writes in
 
 | Corner | Largest error over −0.3 to +0.3 V | Where | Source |
 | --- | --- | --- | --- |
-| tt | −1.41% | −100 mV | MODEL-CI |
-| slow | −1.32% | −50 mV | MODEL-CI |
-| fast | −2.40% | −150 mV | MODEL-CI |
+| tt | −1.42% | −100 mV | CI run of a4d7b19 |
+| slow | −1.32% | −50 mV | CI run of a4d7b19 |
+| fast | −2.44% | −150 mV | CI run of a4d7b19 |
 
 The model runs about 1% slow over most of the sweep at every corner. With the real tuning stage the oscillator runs 0.9% faster at tt than with ideal sinks that carry the stage's measured mean current, so the stage's current while its own node ramps differs from its mean, and the model does not carry that (see the design notes). The error at fast peaks where the fixed source alone is a large share of the current and the switching delay is a quarter of the period. The model's agreement is measured over the tuning sweep at code 8 only. Against the trim table and the drift bench it stays within about 2% (see Plots), and beyond ±0.3 V it has not been compared with transistors.
 
-The planted fault tests/faults/trim_reversed.patch wires the trim bus into the reference in reverse bit order in the top cell. The block benches instantiate the blocks with their own pins and cannot see it, and the whole oscillator at code 8 then runs at code 1. In a signoff sim of the model bench at tt on the patched copy the model read 30.7% above the transistors, and CI runs the fault against model_agreement.
+The planted fault tests/faults/trim_reversed.patch wires the trim bus into the reference in reverse bit order in the top cell. The block benches instantiate the blocks with their own pins and cannot see it, and the whole oscillator at code 8 then runs at code 1. In the CI run of a4d7b19 the patched copy failed model_agreement at every corner, with the model 29.9 to 32.8% above the transistors.
 
