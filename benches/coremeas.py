@@ -29,11 +29,11 @@ def read_columns(path, names):
     return sweep, columns
 
 
-def flips(time, outp, outn):
-    """Instants where the pair changes state, and which side turned on after each."""
+def flips(time, outp, outn, least=5):
+    """Instants where the pair changes state, and which side turned on after each; at least least of them."""
     rising, falling = crossings(time, outp - outn, 0.0)
     events = sorted([(t, "n") for t in rising] + [(t, "p") for t in falling])
-    if len(events) < 5:
+    if len(events) < least:
         raise MeasureError(f"only {len(events)} flips in the window")
     return events
 

@@ -93,40 +93,36 @@ def fit_reference(folder, corner_temp, corner_vdd):
             "DAC_C": weights["c"]}, dac_error
 
 
+def dac_weights(parameters):
+    return {name: parameters[f"DAC_{name.upper()}"] for name in "xyabc"}
+
+
+def replica_scale(parameters, celsius, supply):
+    """The replica's Vflip at (celsius, supply) against the fit point."""
+    return (modelfit.polynomial(celsius - parameters["T_FIT"], (parameters["VREF_TC1"], parameters["VREF_TC2"]))
+            * (1 + parameters["VREF_SUPPLY"] * (supply - parameters["VDD_FIT"])))
+
+
 def current_scale(parameters, celsius, supply, code=8):
     """Reference current at (celsius, supply, code) against the fit point, and the tail's against its own."""
     dt = celsius - parameters["T_FIT"]
-    dv = supply - parameters["VDD_FIT"]
-    vref = modelfit.polynomial(dt, (parameters["VREF_TC1"], parameters["VREF_TC2"])) * (1 + parameters["VREF_SUPPLY"] * dv)
-    resistance = modelfit.polynomial(dt, (parameters["R_TC1"], parameters["R_TC2"])) * (1 + parameters["R_SUPPLY"] * dv)
-    weights = {name: parameters[f"DAC_{name.upper()}"] for name in "xyabc"}
-    scale = vref / resistance * modelfit.dac_gain(code, weights) / modelfit.dac_gain(8, weights)
+    resistance = modelfit.polynomial(dt, (parameters["R_TC1"], parameters["R_TC2"])) \
+        * (1 + parameters["R_SUPPLY"] * (supply - parameters["VDD_FIT"]))
+    weights = dac_weights(parameters)
+    scale = replica_scale(parameters, celsius, supply) / resistance * modelfit.dac_gain(code, weights) / modelfit.dac_gain(8, weights)
     return scale, scale * (1 + parameters["TAIL_TC"] * dt)
 
 
 # Tuning stage
 
 def fit_tuning(folder):
-    sweeps = {}
-    for name in NODE_LEVELS:
-        sweeps[name] = column(folder / f"tune_{name}.txt", "i_steer")
+    sweeps = {name: column(folder / f"tune_{name}.txt", "i_steer") for name in NODE_LEVELS}
     vd, middle = sweeps["mid"]
+    if any(not np.allclose(points, vd) for points, _ in sweeps.values()):
+        raise MeasureError("the tuning sweeps at the three timing-node levels have other input points")
     pair, pair_error = modelfit.fit_pair(vd, middle)
-    offsets = []
-    for name, level in NODE_LEVELS.items():
-        points, current = sweeps[name]
-        if not np.allclose(points, vd):
-            raise MeasureError(f"the sweep at {name} level has other input points")
-        fixed = [pair[key] for key in modelfit.PAIR_NAMES]
-        used = current > 0.05 * np.max(current)
-
-        def residual(offset, current=current, used=used):
-            trial = fixed.copy()
-            trial[4] = offset[0]
-            return (modelfit.pair_current(vd[used], *trial) - current[used]) / np.max(current)
-
-        offsets.append(modelfit.levenberg_marquardt(residual, [pair["offset"]])[0])
-    offset_level = np.polyfit(list(NODE_LEVELS.values()), offsets, 1)[0]
+    offsets = modelfit.fit_offsets(vd, {NODE_LEVELS[name]: current for name, (_, current) in sweeps.items()}, pair)
+    offset_level = np.polyfit(list(offsets), list(offsets.values()), 1)[0]
     load = (folder / "tune_load.txt").read_text().split()
     if len(load) != 2 or load[0] != "c_node":
         raise MeasureError("tune_load.txt does not hold c_node VALUE")
@@ -172,9 +168,7 @@ def fit_core(folder, parameters, sinks, settle, dwell, conditions):
         window = core_windows(folder / f"core_{name}.txt", [(settle - 50e-9, settle)])[0]
         scale, _ = current_scale(parameters, celsius, supply, code)
         current = core["i_unit"] * scale + sinks_at(parameters, celsius, supply, code)
-        vref = modelfit.polynomial(celsius - parameters["T_FIT"], (parameters["VREF_TC1"], parameters["VREF_TC2"])) \
-            * (1 + parameters["VREF_SUPPLY"] * (supply - parameters["VDD_FIT"]))
-        predicted = vref * modelfit.flip_voltage(core, current / (core["i_nominal"] * scale))
+        predicted = replica_scale(parameters, celsius, supply) * modelfit.flip_voltage(core, current / (core["i_nominal"] * scale))
         flip[name] = window["vflip"] / predicted
         measured_delay = (window["period"] - 4 * window["vflip"] * core["c_core"] / current) / 2
         delay[name] = measured_delay / modelfit.switching_delay(core, current, scale)
@@ -182,7 +176,7 @@ def fit_core(folder, parameters, sinks, settle, dwell, conditions):
 
     dt = [conditions[name][0] - parameters["T_FIT"] for name in "ab"]
     dv = [conditions[name][1] - parameters["VDD_FIT"] for name in "cd"]
-    weights = {name: parameters[f"DAC_{name.upper()}"] for name in "xyabc"}
+    weights = dac_weights(parameters)
     dx = [np.log(modelfit.dac_gain(conditions[name][2], weights) / modelfit.dac_gain(8, weights)) for name in "ef"]
     flip_tc = modelfit.exact_quadratic(dt, [flip["a"], flip["b"]])
     flip_supply = modelfit.exact_quadratic(dv, [flip["c"], flip["d"]])

@@ -4,7 +4,8 @@ import math
 
 import numpy as np
 
-from measure import MeasureError, crossings
+import coremeas
+from measure import MeasureError
 
 
 # Least squares
@@ -149,40 +150,54 @@ def fit_pair(vd, current):
     return dict(zip(PAIR_NAMES, fitted)), worst
 
 
+def fit_offsets(vd, sweeps, pair):
+    """The pair's input offset at each of several timing-node levels, with its other parameters held
+    at pair: {level: offset} from {level: steered current over vd}. Only points above 5% of the
+    largest current are fitted, where the offset moves the current."""
+    vd = np.asarray(vd, dtype=float)
+    fixed = [pair[name] for name in PAIR_NAMES]
+    offsets = {}
+    for level, current in sweeps.items():
+        current = np.asarray(current, dtype=float)
+        if len(current) != len(vd) or np.max(current) <= 0:
+            raise MeasureError(f"the sweep at a timing-node level of {level} V has no steered current or other input points")
+        used = current > 0.05 * np.max(current)
+
+        def residual(offset, current=current, used=used):
+            trial = fixed.copy()
+            trial[PAIR_NAMES.index("offset")] = offset[0]
+            return (pair_current(vd[used], *trial) - current[used]) / np.max(current)
+
+        offsets[level] = float(levenberg_marquardt(residual, [pair["offset"]])[0])
+    return offsets
+
+
 # Core waveforms
-
-def flip_times(time, outp, outn):
-    """Instants where the pair changes state, either way, in order."""
-    rising, falling = crossings(time, outp - outn, 0.0)
-    return np.sort(np.concatenate([rising, falling]))
-
 
 def core_window(time, xa, xb, outp, outn, start, stop):
     """Period, flip voltage, capacitor slope and mean timing-node level of the core in a window.
     The period is twice the mean half period over whole periods, the flip voltage the mean peak of
-    |xa - xb| in each half, and the slope the mean rate of |xa - xb| over the middle half of each ramp."""
+    |xa - xb| in each half, and the slope the mean rate of |xa - xb| over the middle half of each ramp.
+    The core bench's windows at the lowest current hold three or four flips, so three are enough."""
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 20:
         raise MeasureError(f"the window {start:.4g} to {stop:.4g} s holds too few points")
     time, xa, xb, outp, outn = time[inside], xa[inside], xb[inside], outp[inside], outn[inside]
-    flips = flip_times(time, outp, outn)
-    if len(flips) < 3:
-        raise MeasureError(f"only {len(flips)} flips in the window {start:.4g} to {stop:.4g} s")
-    halves = len(flips) - 1
+    events = coremeas.flips(time, outp, outn, least=3)
+    instants = [instant for instant, _ in events]
+    halves = len(instants) - 1
     if halves % 2:
         halves -= 1
-    period = 2 * (flips[halves] - flips[0]) / halves
+    period = 2 * (instants[halves] - instants[0]) / halves
     capacitor = xa - xb
-    peaks, slopes = [], []
-    for begin, end in zip(flips[:-1], flips[1:]):
-        half = (time >= begin) & (time <= end)
+    slopes = []
+    for begin, end in zip(instants[:-1], instants[1:]):
         ramp = (time >= begin + 0.25 * (end - begin)) & (time <= end - 0.25 * (end - begin))
         if np.count_nonzero(ramp) < 3:
             raise MeasureError("a ramp holds fewer than three points")
-        peaks.append(np.max(np.abs(capacitor[half])))
         slopes.append(abs(np.polyfit(time[ramp], capacitor[ramp], 1)[0]))
-    return {"period": float(period), "vflip": float(np.mean(peaks)), "slope": float(np.mean(slopes)),
-            "level": float(np.mean((xa + xb) / 2))}
+    return {"period": float(period), "vflip": coremeas.flip_voltage(time, capacitor, events),
+            "slope": float(np.mean(slopes)), "level": float(np.mean((xa + xb) / 2))}
 
 
 # Core period law

@@ -16,6 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import measure  # noqa: E402
 import model  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -100,6 +101,19 @@ def plot(path, draw):
     plt.close(figure)
 
 
+def plot_against_transistors(path, x, curves, xlabel, title):
+    """Each corner's model curve over x, with its transistor points (x, frequency) as dots."""
+    def draw(axes):
+        for corner, (frequencies, points_x, points) in curves.items():
+            axes.plot(x, frequencies, color=COLOURS[corner], label=f"{corner}, model")
+            axes.plot(points_x, points, "o", color=COLOURS[corner], label=f"{corner}, transistors")
+        axes.set_xlabel(xlabel)
+        axes.set_ylabel("frequency (MHz)")
+        axes.set_title(title)
+
+    plot(path, draw)
+
+
 # Records
 
 def temperature_record(corners, folders, out):
@@ -112,28 +126,23 @@ def temperature_record(corners, folders, out):
                                                [(vdd, celsius, 8, 0.0) for celsius in temperatures])) / 1e6
         drift = figures(folders["drift", corner] / "post.log")
         transistors = {DRIFT_POINTS[name]: drift[f"f_{name}_mhz"] for name in DRIFT_POINTS}
-        at27 = frequencies[temperatures == 27.0][0]
-        deviations = 100 * (frequencies / at27 - 1)
-        worst = int(np.argmax(np.abs(deviations)))
-        summary[corner] = {"drift_pct": deviations[worst], "at_c": temperatures[worst],
-                           "transistor_drift_pct": max((100 * (value / transistors[27.0] - 1) for value in transistors.values()), key=abs),
-                           "largest_model_error_pct": max((100 * (frequencies[temperatures == celsius][0] / value - 1)
-                                                           for celsius, value in transistors.items()), key=abs)}
+        by_temperature = dict(zip(temperatures, frequencies))
+        drift = measure.largest_deviation_pct(by_temperature)
+        summary[corner] = {"drift_pct": drift,
+                           "at_c": next(celsius for celsius, value in by_temperature.items()
+                                        if celsius != 27 and measure.change_pct(value, by_temperature[27]) == drift),
+                           "transistor_drift_pct": measure.largest_deviation_pct(transistors),
+                           "largest_model_error_pct": measure.worst_from_centre(
+                               [measure.change_pct(by_temperature[celsius], value) for celsius, value in transistors.items()], 0.0)}
         curves[corner] = (frequencies, transistors)
         for celsius, value in zip(temperatures, frequencies):
             rows.append([corner, f"{celsius:.0f}", f"{value:.4f}", f"{transistors[celsius]:.4f}" if celsius in transistors else ""])
     write_csv(out / "temperature.csv", ["corner", "temperature_c", "model_mhz", "transistor_mhz"], rows,
               "signoff sim of the model and drift benches at " + ", ".join(corners))
 
-    def draw(axes):
-        for corner, (frequencies, transistors) in curves.items():
-            axes.plot(temperatures, frequencies, color=COLOURS[corner], label=f"{corner}, model")
-            axes.plot(list(transistors), list(transistors.values()), "o", color=COLOURS[corner], label=f"{corner}, transistors")
-        axes.set_xlabel("temperature (°C)")
-        axes.set_ylabel("frequency (MHz)")
-        axes.set_title("Frequency against temperature, code 8, zero tuning")
-
-    plot(out / "temperature.png", draw)
+    plot_against_transistors(out / "temperature.png", temperatures,
+                             {corner: (frequencies, list(points), list(points.values())) for corner, (frequencies, points) in curves.items()},
+                             "temperature (°C)", "Frequency against temperature, code 8, zero tuning")
     return summary
 
 
@@ -181,8 +190,8 @@ def trim_record(corners, folders, out):
                                                [(vdd, TRIM_CELSIUS, code, 0.0) for code in range(16)])) / 1e6
         trim = figures(folders["trim", corner] / "command.log")
         transistors = np.array([trim[f"f_code{code:02d}_mhz"] for code in range(16)])
-        steps = 100 * (frequencies[1:] / frequencies[:-1] - 1)
-        transistor_steps = 100 * (transistors[1:] / transistors[:-1] - 1)
+        steps = measure.trim_steps_pct(dict(enumerate(frequencies)))
+        transistor_steps = measure.trim_steps_pct(dict(enumerate(transistors)))
         summary[corner] = {"largest_step_pct": float(np.max(np.abs(steps))),
                            "transistor_largest_step_pct": float(np.max(np.abs(transistor_steps))),
                            "largest_model_error_pct": float(max(100 * (frequencies / transistors - 1), key=abs))}
@@ -193,15 +202,9 @@ def trim_record(corners, folders, out):
     write_csv(out / "trim.csv", ["corner", "code", "model_mhz", "transistor_mhz", "model_step_pct"], rows,
               "signoff sim of the model and trim benches at " + ", ".join(corners))
 
-    def draw(axes):
-        for corner, (frequencies, transistors) in curves.items():
-            axes.plot(range(16), frequencies, "-", color=COLOURS[corner], label=f"{corner}, model")
-            axes.plot(range(16), transistors, "o", color=COLOURS[corner], label=f"{corner}, transistors")
-        axes.set_xlabel("trim code")
-        axes.set_ylabel("frequency (MHz)")
-        axes.set_title("Trim table at 27 °C, zero tuning")
-
-    plot(out / "trim.png", draw)
+    plot_against_transistors(out / "trim.png", range(16),
+                             {corner: (frequencies, range(16), transistors) for corner, (frequencies, transistors) in curves.items()},
+                             "trim code", "Trim table at 27 °C, zero tuning")
     return summary
 
 

@@ -4,8 +4,8 @@ import pytest
 import model
 import modelfit
 from measure import MeasureError
+from test_coremeas import core_waves
 
-STEP = 5e-12
 WEIGHTS = {"x": 0.035, "y": 0.072, "a": 0.15, "b": 0.33, "c": 0.045}
 PAIR = {"half": 85e-6, "r_deg": 700.0, "n_ut": 0.036, "i_spec": 60e-6, "offset": 0.012, "tail_slope": 0.07}
 
@@ -69,33 +69,47 @@ def test_fit_pair_refuses_a_falling_or_short_sweep():
         modelfit.fit_pair(vd[:5], modelfit.pair_current(vd[:5], **PAIR))
 
 
+def test_fit_offsets_reads_each_level_in_either_order():
+    vd = np.arange(-0.9, 0.9001, 0.025)
+    sweeps = {0.8: modelfit.pair_current(vd, **(PAIR | {"offset": 0.020})),
+              1.2: modelfit.pair_current(vd, **(PAIR | {"offset": 0.004}))}
+    for order in (1, -1):
+        offsets = modelfit.fit_offsets(vd, dict(list(sweeps.items())[::order]), PAIR)
+        assert offsets[0.8] == pytest.approx(0.020, abs=1e-6)
+        assert offsets[1.2] == pytest.approx(0.004, abs=1e-6)
+
+
+def test_fit_offsets_refuses_a_sweep_with_no_current():
+    vd = np.arange(-0.9, 0.9001, 0.025)
+    with pytest.raises(MeasureError):
+        modelfit.fit_offsets(vd, {1.0: np.zeros_like(vd)}, PAIR)
+
+
 # core waveforms
 
-def core_waves(period, flip, stop=200e-9, level=1.0, swing=0.35, vdd=1.8):
-    """Capacitor ramping between -flip and +flip, the drains switching at each flip."""
-    time = np.arange(0, stop, STEP)
-    half = period / 2
-    phase = np.mod(time, period)
-    a_on = phase < half
-    within = np.where(a_on, phase, phase - half)
-    ramp = flip - 2 * flip * within / half
-    vx = np.where(a_on, -ramp, ramp)
-    outp = np.where(a_on, vdd - swing, vdd)
-    outn = np.where(a_on, vdd, vdd - swing)
-    return time, level + vx / 2, level - vx / 2, outp, outn
+def core_columns(period, flip):
+    """time, xa, xb, outp and outn of the synthetic core that the core measurements are tested on."""
+    time, columns = core_waves(period=period, flip=flip)
+    return time, columns["v(xvco.xa)"], columns["v(xvco.xb)"], columns["v(xvco.outp)"], columns["v(xvco.outn)"]
 
 
 def test_core_window_reads_period_flip_slope_and_level():
     period, flip = 10e-9, 0.2
-    window = modelfit.core_window(*core_waves(period, flip, level=0.9), 50e-9, 150e-9)
+    window = modelfit.core_window(*core_columns(period, flip), 50e-9, 150e-9)
     assert window["period"] == pytest.approx(period, rel=1e-3)
     assert window["vflip"] == pytest.approx(flip, rel=1e-3)
     assert window["slope"] == pytest.approx(4 * flip / period, rel=1e-3)
-    assert window["level"] == pytest.approx(0.9, abs=1e-3)
+    assert window["level"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_core_window_reads_a_longer_period_with_a_smaller_flip():
+    window = modelfit.core_window(*core_columns(20e-9, 0.1), 50e-9, 150e-9)
+    assert window["period"] == pytest.approx(20e-9, rel=1e-3)
+    assert window["vflip"] == pytest.approx(0.1, rel=1e-3)
 
 
 def test_core_window_refuses_a_window_with_no_flips():
-    time, xa, xb, outp, outn = core_waves(10e-9, 0.2)
+    time, xa, xb, outp, outn = core_columns(10e-9, 0.2)
     with pytest.raises(MeasureError):
         modelfit.core_window(time, xa, xb, np.full_like(outp, 1.8), np.full_like(outn, 1.45), 50e-9, 150e-9)
 
