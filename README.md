@@ -60,7 +60,7 @@ The project's own rows, from the same run:
 
 The rows not met are listed with their reasons in `signoff/pending`, and the attempts made on each are in `doc/design_notes.md`. Both planted faults of the circuits are caught: the reference without its start-up leg fails reference_startup, and the trim bus wired in reverse bit order fails model_agreement at every corner (the model 29.9 to 32.8% above the transistors). The drawn core's own configuration (`signoff/hogback_core.toml`) ended SIGNOFF PASS in the same run: DRC, LVS and pex clean, the planted single-orientation Cx caught by LVS, core area 10411 µm², 591.2 fF of wiring, and core_duty 50.62 / 50.65 / 50.05% at tt / slow / fast on the extracted core. In the clean-clone CI run of 2026-12-24 whose figures commit d87ea9f recorded, with Cx at 18.5 µm, the extracted core ran 12% slower than its schematic (87.4 against 99.5 MHz at tt), so Cx was sized on the extracted core (17 × 17 µm for each half).
 
-The run ended SIGNOFF OPEN for hogback and SIGNOFF PASS for hogback_core. It took 18 min 9 s of wall time on 8 cores, inside the 25-minute budget that keeps a 2-core machine inside CI's 120-minute limit. A second clean-clone run, on commit 5dab4c7 (documents changed since), gave the same figures and verdicts in 18 min 4 s. The run before it, on commit ca73acf, ended SIGNOFF FAIL in 20 min 46 s, because under the reversed-trim fault the model bench stopped with an error at slow instead of failing its row (see the design notes). The last run before the model, on commit 5f0ab8b, took 22 min 17 s.
+The run ended SIGNOFF OPEN for hogback and SIGNOFF PASS for hogback_core. It took 18 min 9 s of wall time on 8 cores, inside the 25-minute budget that keeps a 2-core machine inside CI's 120-minute limit. A second clean-clone run, on commit 5dab4c7 (documents changed since), gave the same figures and verdicts in 18 min 4 s. The last run, on commit 9a2aae1 after the model's code was tidied to reuse the project's measurements, gave the same figures and verdicts in 19 min 47 s, with 150 unit tests passing. The run before it, on commit ca73acf, ended SIGNOFF FAIL in 20 min 46 s, because under the reversed-trim fault the model bench stopped with an error at slow instead of failing its row (see the design notes). The last run before the model, on commit 5f0ab8b, took 22 min 17 s.
 
 Outside CI, `make crossings` runs each block's short benches at the corner crossings and all 16 trim codes at the three corners; its record is `doc/crossings.md`, misses included.
 

@@ -66,7 +66,7 @@ The sign-off corners are:
 
 ## Electrical characteristics
 
-The figures come from the clean-clone CI run of commit a4d7b19 (2026-12-25), which runs `signoff run` whole on signoff/hogback.toml and signoff/hogback_core.toml. "Extracted core" means a whole-oscillator testbench with hogback_core extracted from its layout and the other blocks as schematics. A block testbench simulates its block alone as a schematic. Min and max are taken over the three corners, with the corner that gives them, and typ is the tt figure. A figure of 1 is a pass at that corner. For rows judged over fixed-seed mismatch samples, typ gives the range of the 20 tt samples.
+The figures come from the clean-clone CI run of commit a4d7b19 (2026-12-25), repeated with the same figures on commit 9a2aae1, which runs `signoff run` whole on signoff/hogback.toml and signoff/hogback_core.toml. "Extracted core" means a whole-oscillator testbench with hogback_core extracted from its layout and the other blocks as schematics. A block testbench simulates its block alone as a schematic. Min and max are taken over the three corners, with the corner that gives them, and typ is the tt figure. A figure of 1 is a pass at that corner. For rows judged over fixed-seed mismatch samples, typ gives the range of the 20 tt samples.
 
 ### Specification rows
 
