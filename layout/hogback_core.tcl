@@ -1,40 +1,41 @@
-# hogback_core layout: kit device generators, hand-placed wiring
-# Run from the repository root with Magic in batch mode (make layout).
+# hogback_core layout: kit device generators, explicit routes
+# Run from the repository root with Magic in batch mode (make layout). Coordinates are in um.
+# Each side is one cluster beside the axis; the fast nets (xa, xb, outp, outn, ga, gb, fa, fb)
+# are metal3 spines next to it, and only supplies and biases run on the side trunks.
 
-# device sizes, as in spice/hogback_core.spice (um; w is the total width)
-set pair_w 60
-set pair_l 0.15
-set pair_nf 12
-set cascode_w 4
-set cascode_l 0.5
-set tail_w 8
-set tail_l 1
-set load_l 19.3
-set clamp_w 48
-set clamp_l 0.35
-set clamp_nf 8
-set follower_w 16
-set follower_l 1
-set follower_nf 2
-set floor_w 6
-set floor_l 1
-set shift_l 12
-set loop_w 8
-set loop_l 1
-set hold_w 1
-set hold_l 0.15
-set timing_cap_w 17
-set timing_cap_l 17
-set coupling_cap_w 20
-set coupling_cap_l 20
+# w, l and nf of every device, read from the schematic so that they are typed once
+set sizes [dict create]
+set f [open spice/hogback_core.spice]
+while {[gets $f line] >= 0} {
+    if {![regexp {^(x\S+)\s} $line -> name]} continue
+    foreach key {w l nf} {
+        if {[regexp "\\m$key=(\[0-9.\]+)" $line -> value]} {dict set sizes $name $key $value}
+    }
+}
+close $f
+proc size {name key} {global sizes; return [dict get $sizes $name $key]}
 
-# placement
-set unit_gap 0.6
-set row_gap 2.0
-set well_gap 5.0
+# generator geometry (sky130A.tcl ruleset), centre of each cell at its origin
+set sd_pitch_extra 0.29     ;# two gate-to-diffusion-contact distances
+set short_l 0.19            ;# finger pitch is stretched below min_effl, 0.185 on the generator's grid
+set alternate_l 0.26        ;# below min_allc gate contacts alternate top and bottom
+set npad 0.275              ;# gate to poly contact centre, nfet
+set ppad 0.32               ;# the same, pfet
+set ring_offset 0.51        ;# poly contact centre to guard-ring contact centre
+set ring_reach 0.485        ;# outer contact stripe to the end of the ring's contact bar
+set ring_edge 0.545         ;# outer contact stripe to the ring's outer metal edge
+set head_offset 1.0         ;# res_high_po body end to the centre of its head contact
+set res_pitch 3.0           ;# 1.41 um resistors, guard rings (1.355 um half width) 0.29 um apart
+set mim_margin 0.93         ;# MIM body edge to the metal3 plate's edge
+set mim_top_far 0.535       ;# MIM body edge to the top plate's metal4, away from the bottom plate
+set capm_m3_space 1.34      ;# MIM to unrelated metal3 (capm.11)
+
+# wiring rules
+set m3_half 0.2
 set trunk_pitch 0.8
-set trunk_width 0.4
-set track_height 0.3
+set row_gap 1.5
+set unit_gap 0.6
+set dnwell_margin 1.0
 
 set out build/layout
 file mkdir $out
@@ -44,681 +45,435 @@ snap internal
 cellname create hogback_core
 load hogback_core
 
-# coordinates are in um, on the 5 nm grid
-proc sn {v} {
-    return [format %.3f [expr {round($v * 200.0) / 200.0}]]
-}
-
+# drawing on the 5 nm grid
+proc sn {v} {format %.3f [expr {round($v * 200.0) / 200.0}]}
 proc rect {layer x1 y1 x2 y2} {
-    set a [sn [expr {min($x1, $x2)}]]
-    set b [sn [expr {min($y1, $y2)}]]
-    set c [sn [expr {max($x1, $x2)}]]
-    set d [sn [expr {max($y1, $y2)}]]
-    box values ${a}um ${b}um ${c}um ${d}um
+    box values [sn [expr {min($x1, $x2)}]]um [sn [expr {min($y1, $y2)}]]um \
+        [sn [expr {max($x1, $x2)}]]um [sn [expr {max($y1, $y2)}]]um
     paint $layer
 }
+proc sq {layer x y hx {hy ""}} {
+    if {$hy eq ""} {set hy $hx}
+    rect $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+}
 
-# Metal1 must pass a via1 by 0.03 um on two opposite sides over the via's whole width, which
-# a 0.23 um contact stripe does not, so the landing is widened along the stripe or bar.
+# Metal1 must pass a via1 by 0.03 um on two opposite sides, so the landing is widened along
+# the stripe (v) or bar (h).
 proc via1 {x y {along v}} {
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    if {$along eq "v"} {
-        rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    } else {
-        rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    }
+    sq via1 $x $y 0.13
+    if {$along eq "v"} {sq m1 $x $y 0.13 0.16} else {sq m1 $x $y 0.16 0.13}
+    sq m2 $x $y 0.2 0.15
+}
+proc via2 {x y} {sq via2 $x $y 0.14; sq m2 $x $y 0.2; sq m3 $x $y 0.2}
+proc via3 {x y} {sq via3 $x $y 0.16; sq m3 $x $y 0.2; sq m4 $x $y 0.2}
+proc m4line {x1 y1 x2 y2} {
+    rect m4 [expr {min($x1, $x2) - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {max($x1, $x2) + 0.2}] [expr {max($y1, $y2) + 0.2}]
 }
 
-proc via2 {x y} {
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-
-proc via3 {x y} {
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-
-# via1 and via2 stacked on an m2 pad
-proc via12 {x y} {
-    via1 $x $y h
-    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    via2 $x $y
-}
-
-# generated cells and their shapes
-
-proc read_shapes {cell} {
-    set shapes [dict create]
-    set layer ""
-    set f [open $cell.mag]
-    while {[gets $f line] >= 0} {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} {
-            continue
-        }
-        if {[lindex $line 0] eq "rect" && $layer ne ""} {
-            set r {}
-            foreach v [lrange $line 1 4] {
-                lappend r [expr {$v / 200.0}]
-            }
-            dict lappend shapes $layer $r
-        }
-    }
-    close $f
-    return $shapes
-}
-
-# touching rectangles joined into their bounding boxes
-proc merge {rects} {
-    set n [llength $rects]
-    for {set i 0} {$i < $n} {incr i} {
-        set parent($i) $i
-    }
-    for {set i 0} {$i < $n} {incr i} {
-        lassign [lindex $rects $i] a1 b1 c1 d1
-        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
-            lassign [lindex $rects $j] a2 b2 c2 d2
-            if {$a1 <= $c2 && $a2 <= $c1 && $b1 <= $d2 && $b2 <= $d1} {
-                set ri $i
-                while {$parent($ri) != $ri} {set ri $parent($ri)}
-                set rj $j
-                while {$parent($rj) != $rj} {set rj $parent($rj)}
-                set parent($ri) $rj
-            }
-        }
-    }
-    set boxes [dict create]
-    for {set i 0} {$i < $n} {incr i} {
-        set r $i
-        while {$parent($r) != $r} {set r $parent($r)}
-        lassign [lindex $rects $i] a b c d
-        if {[dict exists $boxes $r]} {
-            lassign [dict get $boxes $r] a0 b0 c0 d0
-            dict set boxes $r [list [expr {min($a, $a0)}] [expr {min($b, $b0)}] \
-                [expr {max($c, $c0)}] [expr {max($d, $d0)}]]
-        } else {
-            dict set boxes $r [list $a $b $c $d]
-        }
-    }
-    return [lsort -real -index 0 [dict values $boxes]]
-}
-
-proc shift {box dx dy {flip 0}} {
-    lassign $box a b c d
-    if {$flip} {
-        return [list [expr {$dx - $c}] [expr {$dy + $b}] [expr {$dx - $a}] [expr {$dy + $d}]]
-    }
-    return [list [expr {$dx + $a}] [expr {$dy + $b}] [expr {$dx + $c}] [expr {$dy + $d}]]
-}
-
-proc cx {box} {return [expr {([lindex $box 0] + [lindex $box 2]) / 2.0}]}
-proc cy {box} {return [expr {([lindex $box 1] + [lindex $box 3]) / 2.0}]}
-
-set made [dict create]
-
-proc make_cell {gen params} {
-    global made
-    set key "$gen $params"
-    if {![dict exists $made $key]} {
-        set cell [magic::gencell_makecell sky130::$gen {*}$params]
-        writeall force $cell
-        dict set made $key [list $cell [read_shapes $cell]]
-    }
-    return [dict get $made $key]
-}
-
-# size of a cell before it is placed: every shape
-proc extent {shapes} {
-    set a 1e9
-    set b 1e9
-    set c -1e9
-    set d -1e9
-    dict for {layer rects} $shapes {
-        if {$layer eq "checkpaint"} continue
-        foreach r $rects {
-            set a [expr {min($a, [lindex $r 0])}]
-            set b [expr {min($b, [lindex $r 1])}]
-            set c [expr {max($c, [lindex $r 2])}]
-            set d [expr {max($d, [lindex $r 3])}]
-        }
-    }
-    return [list $a $b $c $d]
-}
-
-proc place {name cell x y {flip 0}} {
+# a kit generator cell, named as in the schematic
+proc place {name gen params x y args} {
+    set cell [magic::gencell_makecell sky130::$gen {*}$params]
     box values 0 0 0 0
-    if {$flip} {
-        set inst [getcell $cell h child 0 0 parent [sn $x]um [sn $y]um]
-    } else {
-        set inst [getcell $cell child 0 0 parent [sn $x]um [sn $y]um]
-    }
-    select cell $inst
+    select cell [getcell $cell {*}$args child 0 0 parent [sn $x]um [sn $y]um]
     identify $name
     select clear
 }
 
-# a MOSFET: contact stripes left to right, gate pads above and below, guard-ring metal
-proc mosfet {name gen w l nf x y {extra {}}} {
-    set params [concat [list w $w l $l nf $nf] $extra]
-    lassign [make_cell $gen $params] cell shapes
-    place $name $cell $x $y
-    set sd {}
-    set top {}
-    set bottom {}
-    set ring_top {}
-    set ring_bottom {}
-    foreach r [merge [dict get $shapes metal1]] {
-        set r [shift $r $x $y]
-        set yc [expr {[cy $r] - $y}]
-        set h [expr {[lindex $r 3] - [lindex $r 1]}]
-        if {abs($yc) < 0.01 && $h > 0.5 * $w} {
-            lappend sd $r
-        } elseif {$yc > $w / 2.0 + 0.55} {
-            set ring_top $r
-        } elseif {$yc > 0} {
-            lappend top $r
-        } elseif {$yc < -$w / 2.0 - 0.55} {
-            set ring_bottom $r
-        } else {
-            lappend bottom $r
-        }
-    }
-    set drains {}
-    set sources {}
-    set i 0
-    foreach r $sd {
-        if {$i % 2 == 0} {lappend drains [cx $r]} else {lappend sources [cx $r]}
-        incr i
-    }
-    return [dict create name $name w $w x $x y $y box [shift [extent $shapes] $x $y] \
-        drains $drains sources $sources top $top bottom $bottom \
-        ring_top $ring_top ring_bottom $ring_bottom]
-}
-
-# trunks: one vertical metal3 line for each net and side, drawn at the end
-set trunk_x [dict create]
-set trunk_y [dict create]
-
-proc trunk {net side} {
-    global trunk_x
-    return [dict get $trunk_x $net,$side]
-}
-
-proc tap {net side y} {
-    global trunk_y
-    set x [trunk $net $side]
+# vertical metal3 lines: spines beside the axis, trunks outside the rows; each is drawn at the
+# end over the span of its taps
+set line_x [dict create]
+set line_y [dict create]
+proc tap {net y} {
+    global line_x line_y
+    set x [dict get $line_x $net]
     via2 $x $y
-    dict lappend trunk_y $net,$side $y
+    dict lappend line_y $net $y
     return $x
 }
 
-# metal2 from (x, y) to the trunk of a net
-proc link {net side x y} {
-    global track_height
-    set tx [tap $net $side $y]
-    set h [expr {$track_height / 2.0}]
-    if {$tx < $x} {
-        rect m2 [expr {$tx - 0.2}] [expr {$y - $h}] [expr {$x + 0.2}] [expr {$y + $h}]
-    } else {
-        rect m2 [expr {$x - 0.2}] [expr {$y - $h}] [expr {$tx + 0.2}] [expr {$y + $h}]
-    }
+# metal2 at height y from x1 (to x2) to the line of a net
+proc link {net y x1 {x2 ""}} {
+    if {$x2 eq ""} {set x2 $x1}
+    set x [tap $net $y]
+    rect m2 [expr {min($x, $x1, $x2) - 0.2}] [expr {$y - 0.15}] [expr {max($x, $x1, $x2) + 0.2}] [expr {$y + 0.15}]
 }
 
-# a metal2 track across contact stripes (via1) and risers (via2), led to a trunk
-proc track {net side y stripes {risers {}}} {
-    global track_height
-    set h [expr {$track_height / 2.0}]
-    set xs [concat $stripes $risers]
-    set a [tcl::mathfunc::min {*}$xs]
-    set b [tcl::mathfunc::max {*}$xs]
-    rect m2 [expr {$a - 0.2}] [expr {$y - $h}] [expr {$b + 0.2}] [expr {$y + $h}]
-    foreach x $stripes {
-        via1 $x $y
+# a MOSFET: the stripes from the left are source, drain, source, ..., so with an even nf the
+# drains are the inner stripes; gate contacts on both ends, alternating below min_allc
+proc mos {name gen w l nf x y} {
+    global sd_pitch_extra short_l alternate_l npad ppad ring_offset ring_reach
+    set pitch [expr {($nf > 1 ? max($l, $short_l) : $l) + $sd_pitch_extra}]
+    set pad [expr {[string match *pfet* $gen] ? $ppad : $npad}]
+    place $name $gen [list w $w l $l nf $nf viagt 100 viagb 100] $x $y
+    set half [expr {$nf * $pitch / 2.0}]
+    set d [dict create x $x y $y sources {} drains {} top {} bottom {} \
+        top_y [expr {$y + $w / 2.0 + $pad}] bottom_y [expr {$y - $w / 2.0 - $pad}] \
+        ring_top [expr {$y + $w / 2.0 + $pad + $ring_offset}] ring_bottom [expr {$y - $w / 2.0 - $pad - $ring_offset}] \
+        left [expr {$x - $half - $ring_reach}] right [expr {$x + $half + $ring_reach}]]
+    for {set i 0} {$i <= $nf} {incr i} {
+        dict lappend d [expr {$i % 2 ? "drains" : "sources"}] [expr {$x - $half + $i * $pitch}]
     }
-    foreach x $risers {
-        via2 $x $y
+    for {set j 0} {$j < $nf} {incr j} {
+        set gx [expr {$x + ($j - ($nf - 1) / 2.0) * $pitch}]
+        set both [expr {$nf == 1 || $l >= $alternate_l}]
+        if {$both || $j % 2 == 1} {dict lappend d top $gx}
+        if {$both || $j % 2 == 0} {dict lappend d bottom $gx}
     }
-    set tx [trunk $net $side]
-    if {$tx < $a} {
-        link $net $side $a $y
-    } elseif {$tx > $b} {
-        link $net $side $b $y
-    } else {
-        tap $net $side $y
-        rect m2 [expr {$tx - 0.2}] [expr {$y - $h}] [expr {$tx + 0.2}] [expr {$y + $h}]
-    }
+    return $d
 }
-
-# track heights inside a diffusion of width w, bottom to top
-proc track_ys {yc w count} {
-    set span [expr {$w - 0.5}]
-    set ys {}
-    if {$count == 1} {
-        return [list $yc]
-    }
-    for {set i 0} {$i < $count} {incr i} {
-        lappend ys [expr {$yc - $span / 2.0 + $i * $span / ($count - 1)}]
-    }
-    return $ys
+proc outer_half_width {w l nf} {
+    global sd_pitch_extra short_l ring_edge
+    return [expr {$nf * (($nf > 1 ? max($l, $short_l) : $l) + $sd_pitch_extra) / 2.0 + $ring_edge}]
 }
-
-# one metal1 bar over a row of gate pads
-proc gate_bar {pads} {
-    set a 1e9
-    set b 1e9
-    set c -1e9
-    set d -1e9
-    foreach r $pads {
-        set a [expr {min($a, [lindex $r 0])}]
-        set b [expr {min($b, [lindex $r 1])}]
-        set c [expr {max($c, [lindex $r 2])}]
-        set d [expr {max($d, [lindex $r 3])}]
-    }
-    rect m1 $a $b $c $d
-    return [list $a $b $c $d]
+proc outer_half_height {gen w} {
+    global npad ppad ring_offset
+    return [expr {$w / 2.0 + ([string match *pfet* $gen] ? $ppad : $npad) + $ring_offset + 0.13}]
 }
-
-proc bar_end {bar side} {
-    if {$side eq "left"} {
-        return [expr {[lindex $bar 0] + 0.13}]
-    }
-    return [expr {[lindex $bar 2] - 0.13}]
-}
-
-# a device on one side: drain and source tracks, gate bars and ring led to trunks
-proc hook {dev side drain source gate {ring ""} {drain_side ""} {source_side ""}} {
-    if {$drain_side eq ""} {set drain_side $side}
-    if {$source_side eq ""} {set source_side $side}
-    lassign [track_ys [dict get $dev y] [dict get $dev w] 2] y0 y1
-    track $drain $drain_side $y1 [dict get $dev drains]
-    track $source $source_side $y0 [dict get $dev sources]
-    foreach pads [list [dict get $dev top] [dict get $dev bottom]] {
-        if {[llength $pads] == 0} continue
-        set bar [gate_bar $pads]
-        set x [bar_end $bar $side]
-        via1 $x [cy $bar] h
-        link $gate $side $x [cy $bar]
-    }
-    if {$ring ne ""} {
-        foreach key {ring_top ring_bottom} {
-            set r [dict get $dev $key]
-            if {[llength $r] == 0} continue
-            set x [bar_end $r $side]
-            via1 $x [cy $r] h
-            link $ring $side $x [cy $r]
-        }
-    }
-}
-
-proc half_width {dev} {
-    lassign [dict get $dev box] a b c d
-    return [expr {max(abs($a), abs($c))}]
-}
-
-proc height {cell_shapes} {
-    lassign [extent $cell_shapes] a b c d
-    return [expr {$d - $b}]
-}
-
-# cells
-
-set pair_nf_unit [expr {$pair_nf / 2}]
-set pair_finger [expr {double($pair_w) / $pair_nf}]
-set lvt sky130_fd_pr__nfet_01v8_lvt
-set nfet sky130_fd_pr__nfet_01v8
-set pfet sky130_fd_pr__pfet_01v8
-set ring_bottom {viagb 100}
-
-proc row_size {gen w l nf extra} {
-    lassign [make_cell $gen [concat [list w $w l $l nf $nf] $extra]] cell shapes
-    return [extent $shapes]
-}
-
-# four units A B B A about x = 0, row centre at yc
-proc abba {prefix gen w l nf extra yc} {
-    global unit_gap
-    lassign [row_size $gen $w $l $nf $extra] a b c d
-    set width [expr {$c - $a}]
-    set pitch [expr {$width + $unit_gap}]
-    set units {}
-    set i 0
-    foreach side {a b b a} {
-        set x [expr {(-1.5 + $i) * $pitch - ($a + $c) / 2.0}]
-        lappend units [mosfet ${prefix}$side$i $gen $w $l $nf $x $yc $extra]
-        incr i
-    }
-    return $units
-}
-
-proc pick {units side key} {
+proc pick {devices key} {
     set out {}
-    foreach u [list [lindex $units [expr {$side eq "a" ? 0 : 1}]] [lindex $units [expr {$side eq "a" ? 3 : 2}]]] {
-        set out [concat $out [dict get $u $key]]
-    }
+    foreach d $devices {lappend out {*}[dict get $d $key]}
     return $out
 }
 
-proc row_bar {units key} {
-    set boxes {}
-    foreach u $units {
-        if {$key in {top bottom}} {
-            set boxes [concat $boxes [dict get $u $key]]
-        } else {
-            lappend boxes [dict get $u $key]
-        }
+# a metal2 track across chosen stripes, led to a line and stretched to x_from .. x_to
+proc track {net y xs {x_from ""} {x_to ""}} {
+    foreach x $xs {via1 $x $y}
+    set a [tcl::mathfunc::min {*}$xs {*}$x_from]
+    set b [tcl::mathfunc::max {*}$xs {*}$x_to]
+    link $net $y $a $b
+}
+
+# gate contacts on one end joined by a metal1 bar (0.19 half width meets met1's minimum area
+# for a single contact); returns its ends
+proc gate_bar {xs y} {
+    set half [expr {[llength $xs] > 1 ? 0.145 : 0.19}]
+    set a [expr {[tcl::mathfunc::min {*}$xs] - $half}]
+    set b [expr {[tcl::mathfunc::max {*}$xs] + $half}]
+    rect m1 $a [expr {$y - 0.115}] $b [expr {$y + 0.115}]
+    return [list $a $b]
+}
+
+# one device's gate bar, or guard-ring bar, landed at its centre on a net's line
+proc gate_to {d key net} {
+    set y [dict get $d ${key}_y]
+    lassign [gate_bar [dict get $d $key] $y] a b
+    via1 [expr {($a + $b) / 2.0}] $y h
+    link $net $y [expr {($a + $b) / 2.0}]
+}
+proc ring_bar {devices key} {
+    set a [tcl::mathfunc::min {*}[pick $devices left]]
+    set b [tcl::mathfunc::max {*}[pick $devices right]]
+    set y [dict get [lindex $devices 0] $key]
+    rect m1 $a [expr {$y - 0.115}] $b [expr {$y + 0.115}]
+    return [list $a $b $y]
+}
+proc ring_to {d net {x ""}} {
+    lassign [ring_bar [list $d] ring_bottom] a b y
+    if {$x eq ""} {set x [expr {($a + $b) / 2.0}]}
+    via1 $x $y h
+    link $net $y $x
+}
+
+# a row's guard-ring bar or top gate bar, landed at both ends on the two trunks of a net
+proc row_ring {units key net} {
+    lassign [ring_bar $units $key] a b y
+    foreach x [list $a $b] side {a b} {via1 $x $y h; link $net$side $y $x}
+}
+proc row_gates {units net} {
+    set y [dict get [lindex $units 0] top_y]
+    foreach x [gate_bar [pick $units top] $y] side {a b} {via1 $x $y h; link $net$side $y $x}
+}
+
+# four units A B B A about the axis; returns {a units} {b units} {all}
+proc abba {prefix gen w l nf yc} {
+    global unit_gap
+    set pitch [expr {2 * [outer_half_width $w $l $nf] + $unit_gap}]
+    set units {}
+    foreach i {0 1 2 3} side {a b b a} {
+        lappend units [mos $prefix$side$i $gen $w $l $nf [expr {($i - 1.5) * $pitch}] $yc]
     }
-    return [gate_bar $boxes]
+    return [list [list [lindex $units 0] [lindex $units 3]] [lrange $units 1 2] $units]
 }
 
-# gate bar of a row to its bias trunk on the left
-proc gate_to {units net} {
-    set bar [row_bar $units top]
-    via1 [bar_end $bar left] [cy $bar] h
-    link $net left [bar_end $bar left] [cy $bar]
+# a row of height 2*hh above y: sets yc to its centre and y past it
+proc row {hh} {
+    upvar y y yc yc
+    global row_gap
+    set yc [expr {$y + $hh}]
+    set y [expr {$yc + $hh + $row_gap}]
 }
 
-# substrate ring under a row to vss on both sides
-proc ring_to_vss {units} {
-    set bar [row_bar $units ring_bottom]
-    foreach side {left right} {
-        via1 [bar_end $bar $side] [cy $bar] h
-        link vss $side [bar_end $bar $side] [cy $bar]
-    }
+set lvt sky130_fd_pr__nfet_01v8_lvt
+set nfet sky130_fd_pr__nfet_01v8
+set pfet sky130_fd_pr__pfet_01v8
+set mim sky130_fd_pr__cap_mim_m3_1
+set res sky130_fd_pr__res_high_po_1p41
+
+foreach {net x} {xa -0.6 outp -1.4 ga -2.6 fa -3.8 ya -6.8 xb 0.6 outn 1.4 gb 2.6 fb 3.8 yb 6.8} {
+    dict set line_x $net $x
 }
 
-# floorplan, bottom to top
+# timing capacitor at the bottom, xcx2 the mirror image of xcx1 (flipped, so its bottom plate
+# is on the left): top plates up to their spines from the inner edges, bottom plates from the
+# outer edges
+set cx_w [size xcx1 w]
+set cx_x [expr {1.0 + $cx_w / 2.0 + $mim_margin}]
+set cx_y [expr {[size xcx1 l] / 2.0 + 0.2}]
+place xcx1 $mim [list w $cx_w l [size xcx1 l]] [expr {-$cx_x}] $cx_y h
+place xcx2 $mim [list w $cx_w l [size xcx1 l]] $cx_x $cx_y
+set plate_top [expr {$cx_y + [size xcx1 l] / 2.0}]
+set strap_y1 [expr {$plate_top + 0.2 + $capm_m3_space + 0.3}]
+foreach sx {-1 1} top {xa xb} bottom {xb xa} strap_y [list [expr {$strap_y1 + 0.8}] [expr {$strap_y1 + 1.6}]] {
+    set plate_x [expr {$sx * ($cx_x - $cx_w / 2.0 - $mim_top_far + 0.4)}]
+    set top_x [dict get $line_x $top]
+    m4line $plate_x [expr {$plate_top - 0.695}] $plate_x $strap_y1
+    m4line $plate_x $strap_y1 $top_x $strap_y1
+    via3 $top_x $strap_y1
+    set outer_x [expr {$sx * ($cx_x + $cx_w / 2.0 + 0.67)}]
+    set bottom_x [dict get $line_x $bottom]
+    m4line $outer_x [expr {$plate_top - 0.36}] $outer_x $strap_y
+    m4line $outer_x $strap_y $bottom_x $strap_y
+    via3 $bottom_x $strap_y
+    dict lappend line_y $top $strap_y1
+    dict lappend line_y $bottom $strap_y
+}
+set y [expr {$strap_y1 + 1.6 + $row_gap}]
 
-# timing capacitor: xcx1 on the left (top plate xa), xcx2 mirrored on the right (top plate xb)
-lassign [make_cell sky130_fd_pr__cap_mim_m3_1 [list w $timing_cap_w l $timing_cap_l]] cx_cell cx_shapes
-set cx_m3 [lindex [merge [dict get $cx_shapes metal3]] 0]
-set cx_m4 [lsort -real -index 2 [merge [dict get $cx_shapes metal4]]]
-set cx_top [lindex $cx_m4 0]
-set cx_strip [lindex $cx_m4 1]
-set cx_gap 2.0
-set cx_x [expr {$cx_gap / 2.0 - [lindex $cx_m3 0]}]
-set cx_y [expr {-[lindex $cx_m3 1]}]
-place xcx1 $cx_cell [expr {-$cx_x}] $cx_y 1
-place xcx2 $cx_cell $cx_x $cx_y
+# rows upwards: hold on xa and its dummy on xb, tails, cascodes, pair, clamps
+row [outer_half_height $pfet [size xha w]]
+set xha [mos xha $pfet [size xha w] [size xha l] 1 -2.0 $yc]
+set xhb [mos xhb $pfet [size xhb w] [size xhb l] 1 2.0 $yc]
+set w [expr {[size xba w] / 2.0}]
+row [outer_half_height $nfet $w]
+lassign [abba xb $nfet $w [size xba l] 1 $yc] tails_a tails_b tails
+set w [expr {[size xsa w] / 2.0}]
+row [outer_half_height $nfet $w]
+lassign [abba xs $nfet $w [size xsa l] 1 $yc] cascodes_a cascodes_b cascodes
+set pair_w [expr {double([size xma w]) / [size xma nf]}]
+row [outer_half_height $lvt $pair_w]
+lassign [abba xm $lvt $pair_w [size xma l] [expr {[size xma nf] / 2}] $yc] pairs_a pairs_b pairs
+set clamp_w [expr {double([size xca w]) / [size xca nf]}]
+set clamp_nf [expr {[size xca nf] / 2}]
+row [outer_half_height $pfet $clamp_w]
+lassign [abba xc $pfet $clamp_w [size xca l] $clamp_nf $yc] clamps_a clamps_b clamps
+set x [expr {4 * [outer_half_width $clamp_w [size xca l] $clamp_nf] + 1.5 * $unit_gap + 0.2}]
+rect nwell -$x [expr {$yc - $clamp_w / 2.0 - 1.2}] $x [expr {$yc + $clamp_w / 2.0 + 1.2}]
 
-set y [expr {[lindex $cx_m3 3] - [lindex $cx_m3 1]}]
-set strap_y1 [expr {$y + 2.0}]
-set strap_y2 [expr {$y + 3.0}]
-set strap_y3 [expr {$y + 4.0}]
-set y [expr {$strap_y3 + 1.5}]
-
-# a row of two mirrored single devices, returns both and the next free height
-proc pair_of {name gen w l nf extra y} {
-    lassign [row_size $gen $w $l $nf $extra] a b c d
-    set x [expr {1.5 + ($c - $a) / 2.0}]
-    set yc [expr {$y - $b}]
-    set left [mosfet ${name}a $gen $w $l $nf [expr {-$x}] $yc $extra]
-    set right [mosfet ${name}b $gen $w $l $nf $x $yc $extra]
-    return [list $left $right [expr {$yc + $d}]]
+# loads and shift resistors across the axis, one array with end dummies: each body straddles
+# the axis, so a gradient across the core moves both sides alike
+set load_l [size xra l]
+set res_y {}
+foreach name {dummy_l xra xrb xqb xqa dummy_s} {
+    set l [expr {$name eq "dummy_l" ? $load_l : ($name eq "dummy_s" ? [size xqa l] : [size $name l])}]
+    set yc [expr {$y + $res_pitch / 2.0}]
+    place $name $res [list l $l] 0 $yc 90
+    dict set res_y $name [list $yc [expr {$l / 2.0 + $head_offset}]]
+    set y [expr {$y + $res_pitch}]
 }
 
-proc abba_row {prefix gen w l nf extra y} {
-    lassign [row_size $gen $w $l $nf $extra] a b c d
-    set yc [expr {$y - $b}]
-    return [list [abba $prefix $gen $w $l $nf $extra $yc] [expr {$yc + $d}]]
-}
-
-lassign [pair_of xh $pfet $hold_w $hold_l 1 {viagt 100} $y] xha xhb y
-set y [expr {$y + $row_gap}]
-lassign [abba_row xb $nfet [expr {$tail_w / 2.0}] $tail_l 1 $ring_bottom $y] tails y
-set y [expr {$y + $row_gap}]
-lassign [abba_row xs $nfet [expr {$cascode_w / 2.0}] $cascode_l 1 $ring_bottom $y] cascodes y
-set y [expr {$y + $row_gap}]
-lassign [abba_row xm $lvt $pair_finger $pair_l $pair_nf_unit $ring_bottom $y] pairs y
-set y [expr {$y + $row_gap}]
-lassign [pair_of xc $pfet [expr {double($clamp_w) / $clamp_nf}] $clamp_l $clamp_nf {viagt 100 viagb 100} $y] xca xcb y
-
-# followers: each in its own p-well over deep n-well, ringed by an n-well tap at vdd
-set y [expr {$y + $well_gap}]
-set follower_finger [expr {double($follower_w) / $follower_nf}]
-lassign [row_size $lvt $follower_finger $follower_l $follower_nf $ring_bottom] a b c d
-set well_hx [expr {($c - $a) / 2.0 + 0.6 + 0.715}]
-set well_hy [expr {($d - $b) / 2.0 + 0.6 + 0.715}]
-set well_edge [expr {0.315 + 0.4}]
-set follower_x [expr {3.2 + $well_hx + 0.315}]
-set follower_y [expr {$y + $well_hy + $well_edge}]
-set xfa [mosfet xfa $lvt $follower_finger $follower_l $follower_nf [expr {-$follower_x - ($a + $c) / 2.0}] [expr {$follower_y - ($b + $d) / 2.0}] $ring_bottom]
-set xfb [mosfet xfb $lvt $follower_finger $follower_l $follower_nf [expr {$follower_x - ($a + $c) / 2.0}] [expr {$follower_y - ($b + $d) / 2.0}] $ring_bottom]
+# followers in one deep n-well across the axis, each in a p-well with a shared n-well strip
+# between them, and metal1 over the strip joining the two rings
+set nf [size xfa nf]
+set w [expr {double([size xfa w]) / $nf}]
+set well_hx [expr {[outer_half_width $w [size xfa l] $nf] + 1.315}]
+set well_hy [expr {[outer_half_height $lvt $w] + 1.315}]
+set yc [expr {$y + 0.4 + $dnwell_margin + $well_hy + 0.715}]
+set xfa [mos xfa $lvt $w [size xfa l] $nf [expr {-$well_hx}] $yc]
+set xfb [mos xfb $lvt $w [size xfa l] $nf $well_hx $yc]
 set well_params [dict merge $sky130::ruleset [dict create \
     plus_diff_type nsd plus_contact_type nsc sub_type space guard_sub_type nwell \
     guard_sub_surround 0.63 full_metal 1 viagt 100 viagb 0 viagl 0 viagr 0 \
     glc 1 grc 1 gtc 1 gbc 1 rlcov 100 tbcov 100]]
 foreach sx {-1 1} {
-    set x [expr {$sx * $follower_x}]
-    box values [sn $x]um [sn $follower_y]um [sn $x]um [sn $follower_y]um
+    box values [sn [expr {$sx * $well_hx}]]um [sn $yc]um [sn [expr {$sx * $well_hx}]]um [sn $yc]um
     sky130::guard_ring [expr {2 * $well_hx}] [expr {2 * $well_hy}] $well_params
-    rect dnwell [expr {$x - $well_hx - 0.315}] [expr {$follower_y - $well_hy - 0.315}] \
-        [expr {$x + $well_hx + 0.315}] [expr {$follower_y + $well_hy + 0.315}]
 }
-set y [expr {$follower_y + $well_hy + $well_edge + $well_gap}]
+rect m1 -0.2 [expr {$yc - $well_hy - 0.13}] 0.2 [expr {$yc + $well_hy + 0.13}]
+sq dnwell 0 $yc [expr {2 * $well_hx + 0.315}] [expr {$well_hy + 0.315}]
 
-# shift resistors, outside the follower wells
-lassign [make_cell sky130_fd_pr__res_high_po_1p41 [list l $shift_l]] q_cell q_shapes
-lassign [extent $q_shapes] a b c d
-set q_x [expr {$follower_x + $well_hx + 0.315 + $well_gap - $a}]
-set q_y [expr {$follower_y - ($b + $d) / 2.0}]
-set q_edge [expr {$q_x + $c}]
-place xqa $q_cell [expr {-$q_x}] $q_y
-place xqb $q_cell $q_x $q_y
+# floor and loop sinks beside the deep n-well
+set fw [outer_half_width [size xfla w] [size xfla l] 1]
+set lw [outer_half_width [size xlla w] [size xlla l] 1]
+set sink_x [expr {2 * $well_hx + 0.715 + $dnwell_margin + $fw}]
+set loop_x [expr {$sink_x + $fw + $unit_gap + $lw}]
+set xfla [mos xfla $nfet [size xfla w] [size xfla l] 1 -$sink_x $yc]
+set xflb [mos xflb $nfet [size xfla w] [size xfla l] 1 $sink_x $yc]
+set xlla [mos xlla $nfet [size xlla w] [size xlla l] 1 -$loop_x $yc]
+set xllb [mos xllb $nfet [size xlla w] [size xlla l] 1 $loop_x $yc]
+set top_y [expr {$yc + $well_hy + 0.715}]
 
-lassign [pair_of xfl $nfet $floor_w $floor_l 1 $ring_bottom $y] xfla xflb y
-set y [expr {$y + $row_gap}]
-
-lassign [pair_of xll $nfet $loop_w $loop_l 1 $ring_bottom $y] xlla xllb y
-set y [expr {$y + $row_gap}]
-
-# drain MIMs, drain to clamp gate
-lassign [make_cell sky130_fd_pr__cap_mim_m3_1 [list w $coupling_cap_w l $coupling_cap_l]] cc_cell cc_shapes
-set cc_m3 [lindex [merge [dict get $cc_shapes metal3]] 0]
-set cc_top [lindex [lsort -real -index 2 [merge [dict get $cc_shapes metal4]]] 0]
-set cc_x [expr {3.0 - [lindex $cc_m3 0]}]
-set cc_y [expr {$y + 1.0 - [lindex $cc_m3 1]}]
-place xma_g $cc_cell [expr {-$cc_x}] $cc_y
-place xmb_g $cc_cell $cc_x $cc_y 1
-set y [expr {$cc_y + [lindex $cc_m3 3] + 1.5}]
-set bus_y $y
-
-# trunks, outside every row but the timing capacitor
-set edge 0
-foreach dev [concat $tails $cascodes $pairs [list $xha $xca $xfla $xlla]] {
-    set edge [expr {max($edge, [half_width $dev])}]
-}
-set edge [expr {max($edge, $follower_x + $well_hx + $well_edge)}]
-set edge [expr {max($edge, $q_edge + 1.0)}]
-set edge [expr {max($edge, $cc_x + [lindex $cc_m3 2] + 2.0)}]
-set edge [expr {$edge + 1.0}]
-dict set trunk_x xa,left -0.6
-dict set trunk_x xb,right 0.6
-set i 0
-foreach net {ya ga fa vbc vbn vbl en vss vdd outp} {
-    dict set trunk_x $net,left [expr {-$edge - $i * $trunk_pitch}]
-    incr i
-}
-set i 0
-foreach net {yb gb fb vbc vbn vbl en vss vdd outn} {
-    dict set trunk_x $net,right [expr {$edge + $i * $trunk_pitch}]
-    incr i
-}
-set outer [expr {$edge + 9 * $trunk_pitch}]
-
-# loads, beside the trunks; the top head reaches the supply bus
-lassign [make_cell sky130_fd_pr__res_high_po_1p41 [list l $load_l]] r_cell r_shapes
-lassign [extent $r_shapes] a b c d
-set r_pads [merge [dict get $r_shapes metal1]]
-set r_x [expr {$outer + 1.5 - $a}]
-set r_y [expr {$bus_y + 0.8 - [cy [lindex [lsort -real -index 1 $r_pads] end]]}]
-place xra $r_cell [expr {-$r_x}] $r_y
-place xrb $r_cell $r_x $r_y
-
-# wiring
-
-# timing capacitor straps on metal4
-proc strap {x1 y1 x2 y2} {
-    rect m4 [expr {min($x1, $x2) - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {max($x1, $x2) + 0.2}] [expr {max($y1, $y2) + 0.2}]
-}
-set t1 [shift $cx_top [expr {-$cx_x}] $cx_y 1]
-set t2 [shift $cx_top $cx_x $cx_y]
-set s1 [shift $cx_strip [expr {-$cx_x}] $cx_y 1]
-set s2 [shift $cx_strip $cx_x $cx_y]
-set xa_x [trunk xa left]
-set xb_x [trunk xb right]
-strap [expr {[lindex $t1 2] - 0.6}] [expr {[lindex $t1 3] - 0.5}] [expr {[lindex $t1 2] - 0.6}] $strap_y1
-strap [expr {[lindex $t1 2] - 0.6}] $strap_y1 $xa_x $strap_y1
-via3 $xa_x $strap_y1
-strap [expr {[lindex $t2 0] + 0.6}] [expr {[lindex $t2 3] - 0.5}] [expr {[lindex $t2 0] + 0.6}] $strap_y1
-strap [expr {[lindex $t2 0] + 0.6}] $strap_y1 $xb_x $strap_y1
-via3 $xb_x $strap_y1
-strap $xb_x $strap_y2 [cx $s1] $strap_y2
-strap [cx $s1] $strap_y2 [cx $s1] [expr {[lindex $s1 3] - 0.5}]
-via3 $xb_x $strap_y2
-strap $xa_x $strap_y3 [cx $s2] $strap_y3
-strap [cx $s2] $strap_y3 [cx $s2] [expr {[lindex $s2 3] - 0.5}]
-via3 $xa_x $strap_y3
-dict lappend trunk_y xa,left $strap_y1 $strap_y3
-dict lappend trunk_y xb,right $strap_y1 $strap_y2
-
-# hold and its dummy
-hook $xha left xa vdd en vdd
-hook $xhb right xb vdd vdd vdd
-
-# timing sources
-set u $tails
-lassign [track_ys [dict get [lindex $u 0] y] [dict get [lindex $u 0] w] 3] y0 y1 y2
-track vss left $y0 [concat [pick $u a sources] [pick $u b sources]]
-link vss right [lindex [dict get [lindex $u 3] sources] end] $y0
-track ya left $y1 [pick $u a drains]
-track yb right $y2 [pick $u b drains]
-gate_to $u vbn
-ring_to_vss $u
-
-set u $cascodes
-lassign [track_ys [dict get [lindex $u 0] y] [dict get [lindex $u 0] w] 4] y0 y1 y2 y3
-track ya left $y0 [pick $u a sources]
-track yb right $y1 [pick $u b sources]
-track xa left $y2 [pick $u a drains]
-track xb right $y3 [pick $u b drains]
-gate_to $u vbc
-ring_to_vss $u
-
-# cross-coupled pair: each unit's gate pads meet on a metal3 riser
-set u $pairs
-lassign [track_ys [dict get [lindex $u 0] y] [dict get [lindex $u 0] w] 4] y0 y1 y2 y3
-set risers [dict create a {} b {}]
-foreach unit $u side {a b b a} {
-    set top [gate_bar [dict get $unit top]]
-    set bottom [gate_bar [dict get $unit bottom]]
-    set x [cx [dict get $unit box]]
-    via12 $x [cy $top]
-    via12 $x [cy $bottom]
-    rect m3 [expr {$x - 0.2}] [expr {[cy $bottom] - 0.2}] [expr {$x + 0.2}] [expr {[cy $top] + 0.2}]
-    dict lappend risers $side $x
-}
-track xa left $y0 [pick $u a sources]
-track xb right $y1 [pick $u b sources]
-track outp left $y2 [pick $u a drains] [dict get $risers b]
-track outn right $y3 [pick $u b drains] [dict get $risers a]
-ring_to_vss $u
-
-# clamps, followers and their sinks
-hook $xca left outp vdd ga vdd
-hook $xcb right outn vdd gb vdd
-hook $xfa left fa vdd outp fa
-hook $xfb right fb vdd outn fb
-foreach side {left right} sx {-1 1} {
-    set x [expr {$sx * ($follower_x - $well_hx + 0.6)}]
-    set yt [expr {$follower_y + $well_hy}]
-    via1 $x $yt h
-    link vdd $side $x $yt
-}
-hook $xfla left fa vss vbn vss
-hook $xflb right fb vss vbn vss
-hook $xlla left ga vss vbl vss
-hook $xllb right gb vss vbl vss
-
-# shift resistors, follower source at the bottom head
-foreach side {left right} sx {-1 1} source {fa fb} gate {ga gb} {
-    set pads [lsort -real -index 1 [merge [dict get $q_shapes metal1]]]
-    set low [shift [lindex $pads 0] [expr {$sx * $q_x}] $q_y]
-    set high [shift [lindex $pads end] [expr {$sx * $q_x}] $q_y]
-    via1 [cx $low] [cy $low]
-    link $source $side [cx $low] [cy $low]
-    via1 [cx $high] [cy $high]
-    link $gate $side [cx $high] [cy $high]
-}
-
-# drain MIMs: bottom plate on the clamp gate, top plate on the drain
-foreach side {left right} sx {-1 1} gate {ga gb} drain {outp outn} {
-    set flip [expr {$sx > 0}]
-    set p3 [shift $cc_m3 [expr {$sx * $cc_x}] $cc_y $flip]
-    set p4 [shift $cc_top [expr {$sx * $cc_x}] $cc_y $flip]
-    if {$sx < 0} {
-        set edge3 [lindex $p3 0]
-        set edge4 [lindex $p4 0]
-    } else {
-        set edge3 [lindex $p3 2]
-        set edge4 [lindex $p4 2]
+# trunks outside the widest row, supplies innermost; en on side a only
+set edge [expr {max($loop_x + $lw, $load_l / 2.0 + 2.73) + 1.0}]
+foreach side {a b} sx {-1 1} nets {{vdd vss vbn vbl vbc en} {vdd vss vbn vbl vbc}} {
+    foreach net $nets i {0 1 2 3 4 5} {
+        if {$net ne ""} {dict set line_x $net$side [expr {$sx * ($edge + $i * $trunk_pitch)}]}
     }
-    set yc [cy $p3]
-    set xt [expr {$edge3 + $sx * 1.0}]
-    rect m3 $edge3 [expr {$yc - 0.25}] [expr {$xt + $sx * 0.2}] [expr {$yc + 0.25}]
-    via2 $xt $yc
-    link $gate $side $xt $yc
-    set xp [expr {$edge3 + $sx * 1.8}]
-    set yp [expr {$yc + 2.0}]
-    rect m3 [expr {$xp - 0.2}] [expr {$yp - 0.45}] [expr {$xp + 0.2}] [expr {$yp + 0.45}]
-    via3 $xp [expr {$yp + 0.25}]
-    rect m4 $xp [expr {$yp + 0.05}] $edge4 [expr {$yp + 0.45}]
-    via2 $xp [expr {$yp - 0.25}]
-    link $drain $side $xp [expr {$yp - 0.25}]
 }
 
-# loads
-foreach name {xra xrb} side {left right} sx {-1 1} drain {outp outn} {
-    set pads [lsort -real -index 1 [merge [dict get $r_shapes metal1]]]
-    set low [shift [lindex $pads 0] [expr {$sx * $r_x}] $r_y]
-    set high [shift [lindex $pads end] [expr {$sx * $r_x}] $r_y]
-    via1 [cx $low] [cy $low]
-    link $drain $side [cx $low] [cy $low]
-    via1 [cx $high] [cy $high]
-    link vdd $side [cx $high] [cy $high]
+# drain MIMs beside the array, level with the loads
+set cc_w [size xma_g w]
+set cc_x [expr {$edge + 5 * $trunk_pitch + 1.5 + $cc_w / 2.0 + $mim_margin}]
+set cc_y [lindex [dict get $res_y xrb] 0]
+place xma_g $mim [list w $cc_w l [size xma_g l]] -$cc_x $cc_y h
+place xmb_g $mim [list w $cc_w l [size xma_g l]] $cc_x $cc_y
+
+# routes
+
+# hold: drain to the timing node, source, gate and ring to vdd (en on xha)
+proc inner_outer {d} {
+    set stripes [lsort -real [concat [dict get $d sources] [dict get $d drains]]]
+    if {[dict get $d x] < 0} {return [list [lindex $stripes end] [lindex $stripes 0]]}
+    return [list [lindex $stripes 0] [lindex $stripes end]]
+}
+foreach d [list $xha $xhb] side {a b} node {xa xb} gate {en vdd} {
+    lassign [inner_outer $d] inner outer
+    track $node [expr {[dict get $d y] + 0.25}] [list $inner]
+    track vdd$side [expr {[dict get $d y] - 0.25}] [list $outer]
+    gate_bar [dict get $d bottom] [dict get $d bottom_y]
+    gate_to $d top $gate$side
+    ring_to $d vdd$side
 }
 
-# buses joining the two sides
-set i 0
-foreach net {vdd vss vbn vbl} {
-    set yb [expr {$bus_y + $i * 0.8}]
-    set xl [tap $net left $yb]
-    set xr [tap $net right $yb]
-    rect m2 [expr {$xl - 0.2}] [expr {$yb - 0.15}] [expr {$xr + 0.2}] [expr {$yb + 0.15}]
-    incr i
+# tails and cascodes: the tracks of both sides span the whole row alike
+set yc [dict get [lindex $tails 0] y]
+set span [lindex [ring_bar $tails ring_bottom] 1]
+set w [expr {[size xba w] / 2.0}]
+track vssa [expr {$yc - $w / 2.0 + 0.35}] [pick $tails sources] "" $span
+link vssb [expr {$yc - $w / 2.0 + 0.35}] $span
+track ya [expr {$yc + 0.2}] [pick $tails_a drains] -$span $span
+track yb [expr {$yc + $w / 2.0 - 0.35}] [pick $tails_b drains] -$span $span
+row_gates $tails vbn
+row_ring $tails ring_bottom vss
+set yc [dict get [lindex $cascodes 0] y]
+set w [expr {[size xsa w] / 2.0}]
+foreach net {ya yb xa xb} units [list $cascodes_a $cascodes_b $cascodes_a $cascodes_b] \
+    key {sources sources drains drains} dy [list [expr {-$w / 2.0 + 0.25}] [expr {-$w / 6.0 + 0.08}] \
+    [expr {$w / 6.0 - 0.08}] [expr {$w / 2.0 - 0.25}]] {
+    track $net [expr {$yc + $dy}] [pick $units $key] -$span $span
+}
+row_gates $cascodes vbc
+row_ring $cascodes ring_bottom vss
+
+# pair: each unit's gate contacts meet on a metal3 riser at its centre, which lands on the
+# other side's drain track
+set yc [dict get [lindex $pairs 0] y]
+set ys [list [expr {$yc - $pair_w / 2.0 + 0.3}] [expr {$yc - $pair_w / 6.0}] [expr {$yc + $pair_w / 6.0}] [expr {$yc + $pair_w / 2.0 - 0.3}]]
+set span [lindex [ring_bar $pairs ring_bottom] 1]
+track xa [lindex $ys 0] [pick $pairs_a sources] -$span $span
+track xb [lindex $ys 1] [pick $pairs_b sources] -$span $span
+track outp [lindex $ys 2] [pick $pairs_a drains] -$span $span
+track outn [lindex $ys 3] [pick $pairs_b drains] -$span $span
+foreach unit $pairs side {a b b a} {
+    set x [dict get $unit x]
+    foreach key {top bottom} {
+        gate_bar [dict get $unit $key] [dict get $unit ${key}_y]
+        via1 $x [dict get $unit ${key}_y] h
+        via2 $x [dict get $unit ${key}_y]
+    }
+    rect m3 [expr {$x - 0.2}] [expr {[dict get $unit bottom_y] - 0.2}] [expr {$x + 0.2}] [expr {[dict get $unit top_y] + 0.2}]
+    via2 $x [lindex $ys [expr {$side eq "a" ? 3 : 2}]]
+}
+row_ring $pairs ring_bottom vss
+
+# clamps: drains on the inner stripes, a gates on the top bars, b gates on the bottom bars
+set yc [dict get [lindex $clamps 0] y]
+set span [lindex [ring_bar $clamps ring_bottom] 1]
+track outp [expr {$yc + $clamp_w / 2.0 - 0.5}] [pick $clamps_a drains] -$span $span
+track outn $yc [pick $clamps_b drains] -$span $span
+track vdda [expr {$yc - $clamp_w / 2.0 + 0.5}] [pick $clamps sources] "" $span
+link vddb [expr {$yc - $clamp_w / 2.0 + 0.5}] $span
+foreach units [list $clamps_a $clamps_b] net {ga gb} key {top bottom} other {bottom top} {
+    foreach unit $units {
+        gate_bar [dict get $unit $other] [dict get $unit ${other}_y]
+        gate_to $unit $key $net
+    }
+}
+row_ring $clamps ring_top vdd
+row_ring $clamps ring_bottom vdd
+
+# resistor array: loads to the drains and vdd, shift resistors from the follower to the clamp
+# gate, dummies to vss
+proc head {name end {dy 0}} {
+    global res_y
+    lassign [dict get $res_y $name] y h
+    set x [expr {$end * $h}]
+    via1 $x [expr {$y + $dy}]
+    return [list $x [expr {$y + $dy}]]
+}
+foreach {name left right} {xra outp vddb xrb vdda outn dummy_l vssa vssb dummy_s vssa vssb} {
+    lassign [head $name -1] x y
+    link $left $y $x
+    lassign [head $name 1] x y
+    link $right $y $x
+}
+foreach {name sx near far} {xqa -1 ga fa xqb 1 gb fb} {
+    lassign [head $name $sx -0.35] x y
+    link $near $y $x
+    lassign [head $name [expr {-$sx}] 0.35] x y
+    link $far $y $x
 }
 
-# trunks
-dict for {key ys} $trunk_y {
-    set x [dict get $trunk_x $key]
-    set h [expr {$trunk_width / 2.0}]
-    rect m3 [expr {$x - $h}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] \
-        [expr {$x + $h}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+# followers: drain on the middle stripe, sources and p-well ring on f, gate on the drain;
+# the n-well rings to vdd
+foreach d [list $xfa $xfb] side {a b} sx {-1 1} source {fa fb} drain {outp outn} {
+    track $source [expr {[dict get $d y] - 3.0}] [dict get $d sources]
+    track vdd$side [expr {[dict get $d y] + 2.5}] [dict get $d drains]
+    gate_to $d top $drain
+    ring_to $d $source [dict get $line_x $source]
+    set x [expr {$sx * (2 * $well_hx - 0.6)}]
+    via1 $x [expr {[dict get $d y] + $well_hy}] h
+    link vdd$side [expr {[dict get $d y] + $well_hy}] $x
 }
 
-# ports, labelled on the trunks
-set order {vdd vss en vbn vbc vbl xa xb outp outn}
+# sinks: drains to f and g, gates on vbn and vbl, rings to vss
+foreach d [list $xfla $xflb $xlla $xllb] side {a b a b} drain {fa fb ga gb} gate {vbn vbn vbl vbl} dy {1.0 1.0 2.0 2.0} {
+    lassign [inner_outer $d] inner outer
+    track $drain [expr {[dict get $d y] + $dy}] [list $inner]
+    track vss$side [expr {[dict get $d y] - $dy}] [list $outer]
+    gate_to $d top $gate$side
+    ring_to $d vss$side
+}
+
+# drain MIMs: top plate on metal4 from the inner edge to the drain spine, bottom plate from a
+# metal3 tab past the trunks to the gate spine
+foreach sx {-1 1} drain {outp outn} gate {ga gb} {
+    set inner3 [expr {$sx * ($cc_x - $cc_w / 2.0 - $mim_margin)}]
+    set x [dict get $line_x $drain]
+    rect m4 [expr {$sx * ($cc_x - $cc_w / 2.0 - $mim_top_far + 0.2)}] [expr {$cc_y + 1.7}] $x [expr {$cc_y + 2.3}]
+    via3 $x [expr {$cc_y + 2.0}]
+    dict lappend line_y $drain [expr {$cc_y + 2.0}]
+    set xt [expr {$inner3 - $sx * 0.8}]
+    rect m3 $inner3 [expr {$cc_y - 2.3}] $xt [expr {$cc_y - 1.7}]
+    via2 $xt [expr {$cc_y - 2.0}]
+    link $gate [expr {$cc_y - 2.0}] $xt
+}
+
+# trunk pairs joined across the top
+foreach net {vdd vss vbn vbl vbc} i {0 1 2 3 4} {
+    set y [expr {$top_y + 1.0 + $i * $trunk_pitch}]
+    link ${net}a $y [tap ${net}b $y]
+}
+
+# mirrored spines over the same span, then every line over the span of its taps
+foreach {a b} {xa xb outp outn ga gb fa fb ya yb} {
+    set ys [concat [dict get $line_y $a] [dict get $line_y $b]]
+    dict set line_y $a $ys
+    dict set line_y $b $ys
+}
+dict for {net ys} $line_y {
+    set x [dict get $line_x $net]
+    rect m3 [expr {$x - $m3_half}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] \
+        [expr {$x + $m3_half}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+}
+
+# ports in the schematic's order, then the inner nets that benches probe, at each line's top
 set index 1
-foreach net $order {
-    if {[dict exists $trunk_y $net,left]} {
-        set key $net,left
-    } else {
-        set key $net,right
-    }
-    set x [dict get $trunk_x $key]
-    set yl [expr {[tcl::mathfunc::max {*}[dict get $trunk_y $key]]}]
-    box values [sn [expr {$x - 0.2}]]um [sn [expr {$yl - 0.2}]]um [sn [expr {$x + 0.2}]]um [sn [expr {$yl + 0.2}]]um
+foreach {line net} {vdda vdd vssa vss ena en vbna vbn vbca vbc vbla vbl xa xa xb xb outp outp outn outn
+    ga ga gb gb fa fa fb fb ya ya yb yb} {
+    set x [dict get $line_x $line]
+    sq m3 $x [tcl::mathfunc::max {*}[dict get $line_y $line]] 0.2
     label $net c metal3
-    port make $index
+    if {$index <= 10} {port make $index}
     incr index
 }
 
@@ -726,11 +481,4 @@ select top cell
 save hogback_core
 cif ostyle gdsii
 gds write hogback_core.gds
-
-# Magic's own full rules, for a quick look; signoff runs the kit's decks
-drc on
-drc style drc(full)
-drc check
-drc catchup
-puts "hogback_core: [drc list count total] Magic DRC errors"
 quit -noprompt

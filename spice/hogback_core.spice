@@ -1,22 +1,25 @@
 * hogback_core: source-coupled multivibrator core
 .subckt hogback_core vdd vss en vbn vbc vbl xa xb outp outn
 
+* ad, as, pd and ps follow the drawing: drains on the inner stripes of the pair and the clamps,
+* tails and cascodes drawn as two units each
+
 * cross-coupled pair
 * lvt, wide and short: weak inversion keeps the balanced gain above 2
-xma outp outn xa vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
-xmb outn outp xb vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+xma outp outn xa vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=9.9 as=12.8 pd=63.96 ps=85.12
+xmb outn outp xb vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=9.9 as=12.8 pd=63.96 ps=85.12
 
 * timing capacitor, two anti-parallel halves of about 0.6 pF, sized on the extracted core
 * so that code 8 runs near 98 MHz at tt
-xcx1 xa xb sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xcx2 xb xa sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcx1 xa xb sky130_fd_pr__cap_mim_m3_1 w=17.57 l=17.57
+xcx2 xb xa sky130_fd_pr__cap_mim_m3_1 w=17.57 l=17.57
 
 * timing sources: four line units, 38 uA at tt; the tuning stage adds 79 uA at zero tuning
 * (the model's reference and tuning benches)
-xsa xa vbc ya vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xba ya vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsb xb vbc yb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbb yb vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsa xa vbc ya vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xba ya vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xsb xb vbc yb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xbb yb vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 * loads, the generator's 1.41 um width
 xra vdd outp vss sky130_fd_pr__res_high_po_1p41 l=19.3
@@ -24,8 +27,8 @@ xrb vdd outn vss sky130_fd_pr__res_high_po_1p41 l=19.3
 
 * clamps, gate one shifter drop below the drain
 * L = 0.35 lifts the clamp's |Vgs| so that the shifter's range covers the hot corners
-xca outp ga vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.35 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xcb outn gb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.35 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+xca outp ga vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.35 nf=8 ad=6.96 as=10.44 pd=50.32 ps=75.48
+xcb outn gb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.35 nf=8 ad=6.96 as=10.44 pd=50.32 ps=75.48
 
 * level shifters: followers draw no current from the drains
 * Each follower sits in its own p-well over deep n-well with body at source, so its
