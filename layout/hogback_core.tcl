@@ -417,7 +417,7 @@ foreach {name sx near far} {xqa -1 ga fa xqb 1 gb fb} {
 # the n-well rings to vdd
 foreach d [list $xfa $xfb] side {a b} sx {-1 1} source {fa fb} drain {outp outn} {
     track $source [expr {[dict get $d y] - 3.0}] [dict get $d sources]
-    track vdd$side [expr {[dict get $d y] + 2.5}] [dict get $d drains]
+    track vdd$side [expr {[dict get $d y] - 2.5}] [dict get $d drains]
     gate_to $d top $drain
     ring_to $d $source [dict get $line_x $source]
     set x [expr {$sx * (2 * $well_hx - 0.6)}]

@@ -11,8 +11,8 @@ xmb outn outp xb vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=9.9 as=12.
 
 * timing capacitor, two anti-parallel halves of about 0.6 pF, sized on the extracted core
 * so that code 8 runs near 98 MHz at tt
-xcx1 xa xb sky130_fd_pr__cap_mim_m3_1 w=17.57 l=17.57
-xcx2 xb xa sky130_fd_pr__cap_mim_m3_1 w=17.57 l=17.57
+xcx1 xa xb sky130_fd_pr__cap_mim_m3_1 w=17.69 l=17.69
+xcx2 xb xa sky130_fd_pr__cap_mim_m3_1 w=17.69 l=17.69
 
 * timing sources: four line units, 38 uA at tt; the tuning stage adds 79 uA at zero tuning
 * (the model's reference and tuning benches)
@@ -39,12 +39,12 @@ xfa vdd outp fa fa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=
 xfla fa vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xqa fa ga vss sky130_fd_pr__res_high_po_1p41 l=12
 xlla ga vbl vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xma_g outp ga sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xma_g outp ga sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 xfb vdd outn fb fb sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xflb fb vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xqb fb gb vss sky130_fd_pr__res_high_po_1p41 l=12
 xllb gb vbl vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmb_g outn gb sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xmb_g outn gb sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 * hold: en low ties xa to vdd so that side b always conducts first
 xha xa en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
