@@ -226,3 +226,62 @@ the revised plan (R13 to R24).
        and lets go in steady state; a faster reference loop and a smaller
        swing integrator settle the rest.
      - reference_startup, swing_loop_startup
+
+Fourth review, of the drawn core
+--------------------------------
+
+The layout script, the extracted netlist and the layout plot of the first drawing
+were read, and the plan's third round (R25 to R33) was checked against them. The
+rows below are that reading's findings and the two third-round cases about the
+drawing (R27, R28). The other third-round cases concern the reference, the tuning
+stage, the model and the trim logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 40 20
+
+   * - Case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R27. The MIM is extracted twice: Magic's plane order leaves metal4 over
+       metal3 under a MIM unshielded, 57.4 fF between xa and xb and 39.9 fF
+       across each drain MIM besides the devices.
+     - serious, measured
+     - Shown on one 17 um MIM (26.25 fF besides a 588.2 fF device with the
+       kit's technology, 2.10 fF with the MIM plane between metal3 and metal4).
+       Both configurations take that copy's extraction through the
+       ``extracted`` key, and Cx is sized on it.
+     - ``make mim-case``; centre_frequency, trim_reach; the README names the
+       netlist
+   * - R28. The fast nets run on the outermost trunks (about 59 fF on each
+       drain and 36 fF on each clamp gate).
+     - serious, measured
+     - One cluster a side beside the axis, the fast nets as metal3 spines
+       within 3.8 um of it, the drain MIMs strapped from the inner edge: 49.7 /
+       49.2 fF on the drains and 32.9 / 31.7 fF on the clamp gates. The
+       clamp-gate settling is budgeted against the clamp, the follower and its
+       current in the design notes; it is the drain's own edge and stays open.
+     - ``make extract`` (wiring figures), flip_tracks_reference,
+       clamp_gate_settling
+   * - The drains took the outer stripes of the pair and the clamps (ad 11.6
+       against the schematic's 8.7 um2).
+     - moderate
+     - Each pair unit has 6 fingers and each clamp unit 4, so the drains are
+       the inner stripes; ad, as, pd and ps in the schematic follow the
+       drawing.
+     - lvs, pex (the extracted ad and pd)
+   * - The xa tracks of the source and cascode rows spanned four units and the
+       xb tracks two, and the loads sat about 77 um apart.
+     - moderate
+     - Every track of both sides spans the whole row; loads and shift
+       resistors are one array across the axis with end dummies, and each
+       clamp is two halves placed ABBA.
+     - wiring figures of xa and xb (41.8 / 41.0 fF), duty_mismatch
+   * - Sizes were typed in the script and in the schematic, so a changed nf,
+       ad or as passed silently, and the flipped MIM's edge was taken from its
+       metal3 extent.
+     - moderate
+     - The script reads w, l and nf from the schematic and names its rule
+       distances; the MIMs are placed from their bodies.
+     - lvs; the planted single-orientation Cx

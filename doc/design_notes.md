@@ -126,10 +126,17 @@ None reaches 2, and each moves the swing and the drawn core.
 2. Tuning devices 28/0.35 (their offset was suspected): 53.32%, so they are not the cause; the top of the tuning range at slow also fell again.
 3. Cx back at 18.5 µm: 52.93% at slow, but the centre frequency (about 74 MHz) and the trim reach at slow fail.
 
-**flip_tracks_reference and clamp_gate_settling.** The drawn core's drain and clamp-gate wiring delays the flip and the clamp gate. Scratch runs of core_flip at fast, from +4.37% and 604 ps:
+**flip_tracks_reference and clamp_gate_settling.** The drawn core's drain and clamp-gate wiring delays the flip and the clamp gate. Scratch runs of core_flip at fast on the first drawing, from +4.37% and 604 ps:
 1. The 800 fF drain-to-gate MIM (earlier): settling from 1706 ps to about 500 ps.
 2. That MIM at 26 µm instead of 20 µm: +0.29% and 586 ps, but the drain's off level moves to 12.6 mV against 10 mV.
-3. The wiring capacitance on outp, outn, ga and gb halved in the extracted netlist, as a tighter layout would give: +1.61% and 506 ps. This needs the core redrawn.
+3. The wiring capacitance on outp, outn, ga and gb halved in the extracted netlist, as a tighter layout would give: +1.61% and 506 ps. This needed the core redrawn.
+
+On the redrawn core (core_flip, one corner each, extracted core) the flip reads +3.04 / +1.70 / +1.53% and the settling 388 / 342 / 523 ps at tt / slow / fast, so the flip row is met at slow and fast and still missed at tt. The attempts on the redrawn core:
+4. Drain MIMs at 24 µm, drawn and extracted (Cx 17.69 µm to keep code 8 near 98 MHz): +1.56 / +0.43 / −0.70% and 383 / 338 / 520 ps, the flip met at every corner with the off level at most 5.5 mV. But the largest trim step rose from 3.94 / 3.94 / 3.97% to 4.06 / 4.05 / 4.08% (every step about 0.1 point larger, so the frequency follows the current more steeply), and the larger plates put 50.7 / 50.1 fF on the drains and 36.5 / 35.3 fF on the clamp gates, over the 50 and 35 fF budgets (by the technology's metal3 area and edge figures, the plate's own capacitance to the substrate is 12.5 fF at 24 µm against 9.5 fF at 20 µm). The trim step protects trim_reach for every part, so the 20 µm MIM was kept.
+5. Drain MIMs at 16 µm (scratch, fast): +3.45% and 551 ps, worse.
+6. Settling budget at fast, scratch runs with the core and the replica changed together (so that the replica still copies the core): clamps halved (24/0.35 a side) 481 ps, but the flip moves to −6.8%; followers halved (8/1) 527 ps; floor sinks doubled (12/1, about twice the follower's current at fast and hot) 526 ps. Against the 523 ps of the drawn core, neither the follower nor its current matters, and the clamp's gate costs about 40 ps.
+
+In the fast waveform the clamp gate moves 0.88 V per volt of the drain's step and keeps to the drain's shape within a few millivolts, so the settling time is the drain's own edge: the switching current charging the drain's whole capacitance (the other pair's gate, the clamp's gate through the MIM, the wiring). What is left for 300 ps is a faster drain edge, from more switching current or a smaller swing, both outside the core; flip tracking at tt needs the replica to carry the core's switching overshoot, or the 24 µm MIM together with trim steps reshaped for the steeper law, which is the reference's part.
 
 **trim_step.** See the trim notes. Three DAC versions were built and run: units switched off at the diode (5.7 / 8.8 / 6.1%), units and a master copy with legs of one width (3.92 / 3.94 / 3.95% in scratch runs before the Cx change), and the c legs at l = 6.17 µm (3.97 / 3.98 / 4.02% in the whole run with Cx at 17 µm).
 
@@ -153,15 +160,62 @@ The figures here come from `signoff sim` runs of the model bench on the working 
 
 ## Layout
 
-The core is drawn by `layout/hogback_core.tcl` (run by `make layout`). Its first full check, `signoff run signoff/hogback_core.toml` on the working tree of 2026-12-24, passed DRC (KLayout deck and Magic's full rules), LVS and pex, and caught the planted single-orientation Cx. With Cx at 18.5 µm that run gave a core area of 10530 µm² and 602.9 fF of wiring, and the whole oscillator ran at 87.4 / 72.6 / 105.7 MHz at tt / slow / fast on the extracted core against 99.5 / 81.5 / 124.4 MHz on the schematic core. After Cx went to 17 µm the same configuration, run again on the working tree, gave:
+The core is drawn by `layout/hogback_core.tcl` (run by `make layout`). The first drawing put the drain MIMs at the far end of the core and the fast nets on the outermost trunks; its configuration (`signoff run signoff/hogback_core.toml`, working tree of 2026-12-24, Cx at 17 µm) gave a core area of 10411 µm² and 591.2 fF of wiring. The present drawing has one cluster a side beside the axis: the timing capacitor at the bottom, then the hold devices, the tails and cascodes (ABBA), the pair (two units a side, ABBA), the clamps (two halves a side, ABBA, in one n-well), the load and shift resistors in one array across the axis with end dummies (dummy_l, xra, xrb, xqb, xqa, dummy_s), and the two followers in one deep n-well straddling the axis with the sinks beside it. xa, xb, outp, outn, ga, gb, fa and fb are metal3 spines 0.6 to 3.8 µm from the axis; only supplies and biases run on the side trunks. The drain MIMs sit beside the resistor array, their top plates strapped from the inner edge. The script reads every w, l and nf from `spice/hogback_core.spice` and names its rule distances (484 lines against 736).
 
-| figure | value |
-| --- | --- |
-| core area (hogback_core.area_um2) | 10411 µm² |
-| wiring capacitance (hogback_core.wiring_fF) | 591.2 fF |
-| core_duty, extracted core, tt / slow / fast | 50.62 / 50.65 / 50.04 % |
-| centre frequency, extracted core, tt / slow / fast | 98.3 / 81.6 / 117.9 MHz (whole run of signoff/hogback.toml) |
+Figures of the present drawing, from `signoff run signoff/hogback_core.toml --only drawn` and `make extract` on the working tree of 2026-12-25 (DRC, LVS and pex passed):
 
-**The extracted core runs 12% slower than the schematic.** Deleting extracted capacitors from a copy of the tt deck located it: the drain and clamp-gate wiring (outp, outn, ga, gb) costs about 6.7%, and the timing nodes (67 fF between xa and xb, about 13 fF from each to vss) about 3.9%. Cx was then reduced from 18.5 to 17 µm in the schematic and in the script, which put code 8 at 98.3 MHz at tt (95.9 MHz at 17.2 µm and 99.5 at 16.8 µm in scratch runs of the vco deck).
+| figure | first drawing | present drawing |
+| --- | --- | --- |
+| core area (hogback_core.area_um2) | 10411 µm² | 7957 µm² |
+| wiring capacitance (hogback_core.wiring_fF) | 591.2 fF | 354.2 fF |
+| outp / outn, own extraction | about 59 fF, plus 40 fF of double-counted MIM overlap | 49.7 / 49.2 fF (budget 50) |
+| ga / gb, own extraction | about 36 fF, plus the same overlap | 32.9 / 31.7 fF (budget 35) |
 
-**Magic's full DRC style changes the GDS output.** After `drc style drc(full)` a GDS written by Magic silently lost the resistor marker layer, and the resistors extracted as res_generic_po. The script writes the GDS first and sets `cif ostyle gdsii`.
+**The MIM was extracted twice.** Magic's sky130A technology lists the MIM plane (cap1) last in the extraction plane order, so metal4 over metal3 under a MIM is extracted between the plates besides the device. The smallest case (`make mim-case`: one generator MIM of 17 × 17 µm with its metal4 strap, extracted alone) gives a device of 588.2 fF and 26.25 fF between the plates besides it (4.46%) with the kit's technology, and 2.10 fF (0.36%, the strap's own fringe) with a copy whose only change puts cap1 between metal3 and metal4 (`layout/mim_tech.sh`). Both configurations now take that copy's C-only extraction (`make extract`, signoff's `extracted` key); `layout/wiring.py` prints, for each fast net, its wiring in both extractions and what the copy removes: 33.4 fF on each drain, 33.5 fF on each clamp gate and 51.5 fF on each timing node.
+
+**Cx on the corrected extraction.** The same Cx of 17 µm ran 103.4 MHz at tt on the new drawing and extraction. At 17.57 µm code 8 runs 98.10 / 80.64 / 119.36 MHz at tt / slow / fast (`signoff sim vco`, one corner each, before the follower's drain track moved; 17.5 µm gave 98.72 MHz at tt).
+
+**Resistor guard rings overlapped.** At the first array pitch the 1.41 µm resistors' guard rings (1.355 µm half width) overlapped. Fix: a 3.0 µm pitch, which leaves the rings 0.29 µm apart.
+
+**Single gate contacts failed met1's minimum area.** A metal1 bar 0.29 µm long over one gate contact is too small. Fix: 0.38 µm for a single contact (0.29 µm beyond the end contacts when it joins several).
+
+**The two followers' rings left a metal1 slot.** Each follower's guard ring draws its own metal1 over the shared n-well strip, and the gap between them broke met1 spacing. Fix: a metal1 strip over the n-well strip joins the two rings (both are vdd).
+
+**Metal3 too near the timing capacitor.** The capacitor's bottom-plate straps ran past the MIM closer than capm.11 allows. Fix: the first strap row is 1.34 µm from the MIM.
+
+**The flipped MIM's edge.** The generator's metal3 plate is not centred on the MIM in a flipped cell: xcx1's MIM runs from −18.2 to −1.2 µm and its plate from −19.86 to −1.0 µm. The script places each MIM from its body and the strap offsets (`mim_margin`, `mim_top_far`), not from the plate's extent.
+
+**Drains on the outer stripes.** The generator's stripes alternate from source, so with an even finger count per unit (6 in each pair unit, 4 in each clamp unit) the drains take the inner stripes; the schematic's ad, as, pd and ps now follow the drawing.
+
+**The kit's extraction marks floating capacitors.** Magic writes `$ **FLOATING` after some C lines, so the wiring parser strips that comment and then requires exactly four words on every C line, failing on anything else.
+
+**Magic's own DRC in the script disagreed with the GDS.** On the .mag hierarchy Magic reported mcon.2 and nwell.4 errors that the flattened GDS does not hold (the contacts it flagged are 0.185 to 0.355 µm from the axis in the GDS). The script no longer runs DRC; signoff checks the GDS with the kit's KLayout deck and Magic's full rules.
+
+**Resistors not split.** The loads and shift resistors are whole devices in one array, because hogback_ref's replica copies them unsplit and this drawing changes the core only.
+
+**The follower's drain track ran beside the loop sink's.** The follower's vdd track at +2.5 µm and the loop sink's ga link at +2.0 µm ran side by side for about 15 µm. Moving the vdd track below the device took 0.5 fF off ga (33.4 to 32.9 fF).
+
+**Magic's full DRC style changes the GDS output.** After `drc style drc(full)` a GDS written by Magic silently lost the resistor marker layer, and the resistors extracted as res_generic_po. The script writes the GDS with `cif ostyle gdsii` and runs no DRC.
+
+**Before and after the redraw.** One bench at one corner each (`signoff sim BENCH --corner C --samples 0`), extracted core. Before: commit 5b700e8 (first drawing, Magic's netlist, Cx 17 µm). After: the present drawing and extraction, Cx 17.57 µm.
+
+| figure | tt before / after | slow before / after | fast before / after |
+| --- | --- | --- | --- |
+| flip against the reference's Vflip (core_flip) | +5.27 / +3.04% | +3.45 / +1.70% | +4.37 / +1.53% |
+| clamp-gate settling (core_flip) | 458 / 388 ps | 409 / 342 ps | 606 / 523 ps |
+| trim reach (trim) | 1.68 / 1.81% | 0.20 / 0.59% | 1.47 / 1.60% |
+| largest trim step (trim) | 3.97 / 3.94% | 3.98 / 3.94% | 4.02 / 3.97% |
+| drift, −40 to 125 °C (drift) | −6.90 / −6.04% | −6.40 / −5.61% | −7.37 / −6.49% |
+
+The before figures of flip, settling, trim and the three drifts are those of the clean-clone CI run of 9a2aae1; the drift runs were repeated on a copy of 5b700e8 and gave the same. Drift at each temperature, frequency from 27 °C (drift bench; at fast the bench runs the corner's process at each temperature, so 27 °C reads 127.4 / 127.8 MHz):
+
+| corner | −40 °C | 0 °C | 27 °C (MHz) | 85 °C | 125 °C |
+| --- | --- | --- | --- | --- | --- |
+| tt before | +1.92% | +1.13% | 98.33 | −3.63% | −6.90% |
+| tt after | +1.38% | +0.90% | 98.19 | −3.14% | −6.04% |
+| slow before | +1.94% | +1.07% | 80.02 | −3.44% | −6.40% |
+| slow after | +1.41% | +0.86% | 79.56 | −2.94% | −5.61% |
+| fast before | +1.93% | +1.19% | 127.36 | −3.99% | −7.37% |
+| fast after | +1.36% | +0.95% | 127.82 | −3.47% | −6.49% |
+
+The shorter delay takes about 0.9 points off the drift at 125 °C and 0.5 at −40 °C at every corner; the rest is for the reference and the tuning stage.
