@@ -7,6 +7,7 @@ set cell $env(EXTRACT_CELL)
 set schematic [file normalize $env(EXTRACT_SCHEMATIC)]
 set out [file normalize $env(EXTRACT_OUT)]
 set work [file rootname $out]
+source [file join [file dirname [file normalize [info script]]] c_extract.tcl]
 
 # ports from the schematic
 set f [open $schematic]
@@ -36,19 +37,8 @@ load ${cell}_flat
 cellname delete $cell
 cellname rename ${cell}_flat $cell
 
-# the commands of signoff's own Magic extraction
 load $cell
-select top cell
-expand
-extract do local
-ext2spice lvs
-ext2spice hierarchy off
-ext2spice subcircuit top on
-ext2spice cthresh 0
-extract no resistance
-extract do aliases
-extract all
-ext2spice -o $work/$cell.spice
+c_extract $work/$cell.spice
 
 # subcircuit line in the schematic's port order
 set f [open $work/$cell.spice]

@@ -6,6 +6,7 @@ set width 17
 set length 17
 set out [file normalize $env(MIM_CASE_OUT)]
 set kit $env(PDK_ROOT)/sky130A/libs.tech
+source [file join [file dirname [file normalize [info script]]] c_extract.tcl]
 
 if {[tech filename] eq "$kit/magic/sky130A.tech"} {
     set tag kit
@@ -87,18 +88,8 @@ load mim_draw
 select top cell
 flatten mim_case
 load mim_case
-select top cell
-expand
-extract do local
-ext2spice lvs
-ext2spice hierarchy off
-ext2spice subcircuit top on
-ext2spice cthresh 0
-extract no resistance
-extract do aliases
-extract all
 file delete -force $out/$tag.spice
-ext2spice -o $out/$tag.spice
+c_extract $out/$tag.spice
 
 # capacitors between the plates besides the device
 set f [open $out/$tag.spice]

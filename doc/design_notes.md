@@ -109,6 +109,7 @@ Each row below is still missed in the run named in `signoff/pending`, which also
 1. The ΔVgs cell for the replica's switching device (see the Core notes): the schematic core went to +0.2 / −3.6% at tt.
 2. Resistor-ratio mirror degeneration 1.5 times deeper (res_generic_po l = 405, copies l = 27.45): −5.15% at tt and −5.52% at fast, but the master ran out of headroom at 1.62 V and ref_start failed (24.6% at slow). Not kept.
 3. Twice as deep (l = 540 and 36.6): −4.83% at tt; the reference loop lost its dc gain at slow. Not kept.
+4. The redrawn core (shorter drain and clamp-gate wiring): −6.04 / −5.61 / −6.49% at tt / slow / fast against −6.90 / −6.40 / −7.37% (clean-clone CI run of 930cb4e; each temperature in the Layout notes).
 
 **balanced_gain.** The worst case is code 0 at −0.3 V tuning at fast. Schematic core, core_balance at fast: 1.48 as built (1.64 extracted).
 1. Clamp L 0.35 → 0.5: 1.64.
@@ -121,10 +122,11 @@ None reaches 2, and each moves the swing and the drawn core.
 2. A cascode on each bias line: 1.6% at tt and 1.7% at slow on the first drawn core.
 3. Line cascodes at L = 2 instead of 1 (scratch copy of the signoff run's fast supply deck): 2.44% against 2.31%, worse. Not kept.
 
-**duty_mismatch.** This row was met with Cx at 18.5 µm (48.39 to 52.46% over the 60 samples). With Cx at 17 µm one slow sample reads 53.17%. A mismatch between the two sides' switching delays is a larger share of a shorter period.
+**duty_mismatch (met on the redrawn core, kept for the record).** This row was met with Cx at 18.5 µm (48.39 to 52.46% over the 60 samples). With Cx at 17 µm one slow sample reads 53.17%. A mismatch between the two sides' switching delays is a larger share of a shorter period.
 1. Cx 17 µm, 20/0.25 tuning devices: 53.17% at slow, sample 15.
 2. Tuning devices 28/0.35 (their offset was suspected): 53.32%, so they are not the cause; the top of the tuning range at slow also fell again.
 3. Cx back at 18.5 µm: 52.93% at slow, but the centre frequency (about 74 MHz) and the trim reach at slow fail.
+4. The redrawn core, with its shorter switching delay and Cx at 17.57 µm: 48.31 to 52.40% over the 60 samples (clean-clone CI run of 930cb4e). Met.
 
 **flip_tracks_reference and clamp_gate_settling.** The drawn core's drain and clamp-gate wiring delays the flip and the clamp gate. Scratch runs of core_flip at fast on the first drawing, from +4.37% and 604 ps:
 1. The 800 fF drain-to-gate MIM (earlier): settling from 1706 ps to about 500 ps.
@@ -138,7 +140,7 @@ On the redrawn core (core_flip, one corner each, extracted core) the flip reads 
 
 In the fast waveform the clamp gate moves 0.88 V per volt of the drain's step and keeps to the drain's shape within a few millivolts, so the settling time is the drain's own edge: the switching current charging the drain's whole capacitance (the other pair's gate, the clamp's gate through the MIM, the wiring). What is left for 300 ps is a faster drain edge, from more switching current or a smaller swing, both outside the core; flip tracking at tt needs the replica to carry the core's switching overshoot, or the 24 µm MIM together with trim steps reshaped for the steeper law, which is the reference's part.
 
-**trim_step.** See the trim notes. Three DAC versions were built and run: units switched off at the diode (5.7 / 8.8 / 6.1%), units and a master copy with legs of one width (3.92 / 3.94 / 3.95% in scratch runs before the Cx change), and the c legs at l = 6.17 µm (3.97 / 3.98 / 4.02% in the whole run with Cx at 17 µm).
+**trim_step (met on the redrawn core, kept for the record).** See the trim notes. Three DAC versions were built and run: units switched off at the diode (5.7 / 8.8 / 6.1%), units and a master copy with legs of one width (3.92 / 3.94 / 3.95% in scratch runs before the Cx change), and the c legs at l = 6.17 µm (3.97 / 3.98 / 4.02% in the whole run with Cx at 17 µm). On the redrawn core the same DAC gives 3.94 / 3.94 / 3.97% (clean-clone CI run of 930cb4e); with 24 µm drain MIMs it gave 4.06 / 4.05 / 4.08% (see flip_tracks_reference).
 
 **frequency_mismatch.** 1. The first cut's 0.098 came down to 0.029 to 0.032 with larger loop-amplifier inputs, trip-current and bias devices, and R at 2.85 µm. 2. The 20/0.25 tuning devices and the smaller Cx took it to 0.035 to 0.036. 3. Swing-amplifier inputs at 16/4 instead of 4/1 (`signoff sim vco --samples 20` at tt on a scratch copy): 0.0346 against 0.0347, so their offset is not the source. The remaining sources are not separated yet.
 
