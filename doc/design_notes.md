@@ -199,17 +199,18 @@ Figures of the present drawing, from `signoff run signoff/hogback_core.toml --on
 
 **Magic's full DRC style changes the GDS output.** After `drc style drc(full)` a GDS written by Magic silently lost the resistor marker layer, and the resistors extracted as res_generic_po. The script writes the GDS with `cif ostyle gdsii` and runs no DRC.
 
-**Before and after the redraw.** One bench at one corner each (`signoff sim BENCH --corner C --samples 0`), extracted core. Before: commit 5b700e8 (first drawing, Magic's netlist, Cx 17 µm). After: the present drawing and extraction, Cx 17.57 µm.
+**Before and after the redraw.** Extracted core. Before: the clean-clone CI run of 9a2aae1 (first drawing, Magic's netlist, Cx 17 µm; 5b700e8 has the same circuits), whose three drift figures `signoff sim drift` repeated on a checkout of 5b700e8. After: the present drawing and extraction, Cx 17.57 µm, from `signoff sim BENCH --corner C --samples 0`, one bench at one corner each, except the centre frequency, which is from the clean-clone CI run of 930cb4e; that run gave the same figures for the other rows.
 
 | figure | tt before / after | slow before / after | fast before / after |
 | --- | --- | --- | --- |
+| centre frequency, code 8 (vco) | 98.29 / 98.15 MHz | 81.56 / 80.67 MHz | 117.86 / 119.43 MHz |
 | flip against the reference's Vflip (core_flip) | +5.27 / +3.04% | +3.45 / +1.70% | +4.37 / +1.53% |
 | clamp-gate settling (core_flip) | 458 / 388 ps | 409 / 342 ps | 606 / 523 ps |
 | trim reach (trim) | 1.68 / 1.81% | 0.20 / 0.59% | 1.47 / 1.60% |
 | largest trim step (trim) | 3.97 / 3.94% | 3.98 / 3.94% | 4.02 / 3.97% |
 | drift, −40 to 125 °C (drift) | −6.90 / −6.04% | −6.40 / −5.61% | −7.37 / −6.49% |
 
-The before figures of flip, settling, trim and the three drifts are those of the clean-clone CI run of 9a2aae1; the drift runs were repeated on a copy of 5b700e8 and gave the same. Drift at each temperature, frequency from 27 °C (drift bench; at fast the bench runs the corner's process at each temperature, so 27 °C reads 127.4 / 127.8 MHz):
+Drift at each temperature, frequency from 27 °C (`signoff sim drift`, before on a checkout of 5b700e8, after on the present drawing; at fast the bench runs the corner's process at each temperature, so 27 °C reads 127.4 / 127.8 MHz):
 
 | corner | −40 °C | 0 °C | 27 °C (MHz) | 85 °C | 125 °C |
 | --- | --- | --- | --- | --- | --- |
