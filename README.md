@@ -62,7 +62,7 @@ The rows not met are listed with their reasons in `signoff/pending`, and the att
 
 In that run hogback_core ended SIGNOFF PASS, and hogback ended SIGNOFF FAIL only because two pending rows that the redraw closed (duty_mismatch and trim_step) were still listed, which signoff refuses ("nothing fails under the pending row"); every other failure was a pending row. Those rows were then removed from `signoff/pending`. The run took 19 min 10 s of wall time and 115 CPU minutes on 8 cores with an empty HOME, with 153 unit tests passing, inside the 185 CPU minutes that keep a 2-core machine inside CI's 120-minute limit. The clean-clone CI run of commit 3c66c34 (these documents, the pending rows and the extraction commands shared with `make mim-case`) gave the same figures, ended SIGNOFF OPEN for hogback and SIGNOFF PASS for hogback_core, and took 17 min 42 s of wall time and 107 CPU minutes.
 
-Outside CI, `make crossings` runs each block's short benches at the corner crossings and all 16 trim codes at the three corners; its record is `doc/crossings.md`, misses included.
+Outside CI, `make crossings` runs each block's short benches at the corner crossings and all 16 trim codes at the three corners; its record is `doc/crossings.md`, misses included. It was last made at commit 8e4fa58, on the redrawn core, and misses the same rows at the same crossings as on the first drawing, with the centre frequency at code 8 from 71.1 to 131.7 MHz.
 
 ## Core layout and the netlist the rows use
 

@@ -2,7 +2,7 @@
 
 Sign-off runs hogback at three corners (tt, slow and fast). This page records each block's short benches at the crossings between them that the ranges allow, and the frequency of every trim code at the sign-off corners. It is a record, run once and outside CI, and nothing here gates sign-off.
 
-The figures were made by `make crossings` on 2026-12-24 19:57 UTC at commit 7ee58bc, with the configuration crossings/crossings.toml. Each bench ran through `signoff sim` with no mismatch samples. The blocks are simulated as schematics, except where the table below names an extracted cell, which comes from the core's layout (build/layout/hogback_core.gds).
+The figures were made by `make crossings` on 2026-12-25 06:04 UTC at commit 8e4fa58, with the configuration crossings/crossings.toml. Each bench ran through `signoff sim` with no mismatch samples. The blocks are simulated as schematics, except where the table below names an extracted cell, which comes from the core's layout (build/layout/hogback_core.gds).
 
 | Bench | Block | Extracted cells |
 |---|---|---|
@@ -30,16 +30,16 @@ The figures were made by `make crossings` on 2026-12-24 19:57 UTC at commit 7ee5
 
 These rows are missed at a crossing (a stretch row, or one signed off at named corners only, is printed and not counted):
 
-- balanced_gain at ff_hot_low_vdd_rc_high: 1.53 against at least 2
+- balanced_gain at ff_hot_low_vdd_rc_high: 1.522 against at least 2
 - reference_startup at ff_hot_low_vdd_rc_high: 0 against at least 1
 - reference_startup at fs: 0 against at least 1
 - reference_holds_vflip at ss_cold_rc_low: 2.233 % against at most 2
 - tune_tail_headroom at fs: -2.59 mV against at least 0
 - tune_pair_headroom at ff_hot_low_vdd_rc_high: -34.87 mV against at least 0
-- centre_frequency at ss_cold_rc_low: 132.5 MHz against 80 to 120
-- centre_frequency at ff_hot_low_vdd_rc_high: 70.51 MHz against 80 to 120
-- centre_frequency at tt_rc_low: 129.7 MHz against 80 to 120
-- centre_frequency at tt_rc_high: 79.19 MHz against 80 to 120
+- centre_frequency at ss_cold_rc_low: 131.7 MHz against 80 to 120
+- centre_frequency at ff_hot_low_vdd_rc_high: 71.13 MHz against 80 to 120
+- centre_frequency at tt_rc_low: 129.8 MHz against 80 to 120
+- centre_frequency at tt_rc_high: 78.92 MHz against 80 to 120
 
 Every run gave all of its figures.
 
@@ -49,7 +49,7 @@ Benches: core_balance.
 
 | Row | Figure | Limit | ss_cold_rc_low | ff_hot_low_vdd_rc_high | sf | fs | tt_rc_low | tt_rc_high |
 |---|---|---|---|---|---|---|---|---|
-| balanced_gain | core_balance.gain_min | at least 2 | 3 | **1.53 MISS** | 2.712 | 2.283 | 2.546 | 2.522 |
+| balanced_gain | core_balance.gain_min | at least 2 | 2.986 | **1.522 MISS** | 2.696 | 2.264 | 2.522 | 2.508 |
 
 ## Reference
 
@@ -57,7 +57,7 @@ Benches: swing_loop, ref_start, ref_temp.
 
 | Row | Figure | Limit | ss_cold_rc_low | ff_hot_low_vdd_rc_high | sf | fs | tt_rc_low | tt_rc_high |
 |---|---|---|---|---|---|---|---|---|
-| swing_loop_stability | swing_loop.phase_margin_deg (deg) | at least 60 | 67.87 | 69.04 | 71.94 | 79.36 | 75.31 | 79.24 |
+| swing_loop_stability | swing_loop.phase_margin_deg (deg) | at least 60 | 68.99 | 69.7 | 72.99 | 80.41 | 76.48 | 80.25 |
 | swing_loop_startup | swing_loop.starts | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | reference_startup | ref_start.starts | at least 1 | 1 | **0 MISS** | 1 | **0 MISS** | 1 | 1 |
 | replica_swing | ref_temp.vsw_27_v (V) | 0.28 to 0.45 | 0.4292 | 0.343 | 0.4311 | 0.3342 | 0.3935 | 0.3693 |
@@ -91,9 +91,9 @@ Benches: vco.
 |---|---|---|---|---|---|---|---|---|
 | function_tt | vco.function | at least 1 (signed off at tt only) | 1 | 1 | 1 | 1 | 1 | 1 |
 | function | vco.function | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| centre_frequency | vco.f_mhz (MHz) | 80 to 120 | **132.5 MISS** | **70.51 MISS** | 95.24 | 101.3 | **129.7 MISS** | **79.19 MISS** |
-| duty | vco.duty_pct (%) | 47 to 53 | 50.87 | 50.33 | 50.41 | 51.53 | 50.77 | 50.49 |
-| supply_current | vco.idd_ma (mA) | at most 2.5 (signed off at tt only) | 1.604 | 0.8259 | 1.361 | 1.123 | 1.476 | 1.103 |
+| centre_frequency | vco.f_mhz (MHz) | 80 to 120 | **131.7 MISS** | **71.13 MISS** | 94.86 | 101.6 | **129.8 MISS** | **78.92 MISS** |
+| duty | vco.duty_pct (%) | 47 to 53 | 50.53 | 50.32 | 50.36 | 51.42 | 50.69 | 50.45 |
+| supply_current | vco.idd_ma (mA) | at most 2.5 (signed off at tt only) | 1.605 | 0.8244 | 1.359 | 1.121 | 1.475 | 1.102 |
 
 ## Trim codes
 
@@ -101,22 +101,22 @@ Frequency of each trim code with zero tuning, at 27 C, from the trim bench (extr
 
 | Code | tt (MHz) | slow (MHz) | fast (MHz) |
 |---|---|---|---|
-| 0 | 73.06 | 59.58 | 94.31 |
-| 1 | 75.73 | 61.74 | 97.8 |
-| 2 | 78.54 | 64.03 | 101.5 |
-| 3 | 81.44 | 66.36 | 105.2 |
-| 4 | 84.64 | 68.96 | 109.4 |
-| 5 | 87.81 | 71.49 | 113.6 |
-| 6 | 91.14 | 74.21 | 118 |
-| 7 | 94.57 | 76.95 | 122.4 |
-| 8 | 98.32 | 80.01 | 127.4 |
-| 9 | 102.1 | 83 | 132.3 |
-| 10 | 106 | 86.19 | 137.4 |
-| 11 | 110 | 89.41 | 142.7 |
-| 12 | 114.3 | 92.94 | 148.3 |
-| 13 | 118.8 | 96.46 | 154.1 |
-| 14 | 123.4 | 100.2 | 160.1 |
-| 15 | 128.1 | 104 | 166.3 |
-| largest step | +3.97% (7 to 8) | +3.98% (7 to 8) | +4.02% (7 to 8) |
+| 0 | 73.08 | 59.31 | 94.9 |
+| 1 | 75.75 | 61.44 | 98.4 |
+| 2 | 78.56 | 63.73 | 102.1 |
+| 3 | 81.44 | 66.03 | 105.8 |
+| 4 | 84.62 | 68.64 | 110 |
+| 5 | 87.77 | 71.15 | 114.1 |
+| 6 | 91.07 | 73.83 | 118.5 |
+| 7 | 94.47 | 76.54 | 122.9 |
+| 8 | 98.19 | 79.55 | 127.8 |
+| 9 | 101.9 | 82.5 | 132.7 |
+| 10 | 105.8 | 85.64 | 137.8 |
+| 11 | 109.8 | 88.81 | 143.1 |
+| 12 | 114 | 92.28 | 148.6 |
+| 13 | 118.3 | 95.74 | 154.3 |
+| 14 | 122.9 | 99.41 | 160.3 |
+| 15 | 127.6 | 103.1 | 166.5 |
+| largest step | +3.94% (7 to 8) | +3.94% (3 to 4) | +3.97% (7 to 8) |
 
 The trim_step row allows a largest step of at most 4%, at 27 C.

@@ -157,7 +157,7 @@ Each unmet row is printed with its figure from the CI run of 930cb4e and the rea
 
 ### Outside the sign-off corners
 
-The crossing record (doc/crossings.md, made by `make crossings` outside CI) runs each block's short benches at the corner crossings that the ranges allow. There the centre frequency at code 8 spreads from 70.5 to 132.5 MHz, so the PLL must choose a trim code for each part, and the macro has no trim search. The record also lists misses of the balanced gain, the reference's start-up, the tuning headroom and the reference's hold on Vflip at one or two crossings each, which are not mended yet. It was made at commit 7ee58bc, on the first drawing of the core, and has not been run on the redrawn core.
+The crossing record (doc/crossings.md, made by `make crossings` outside CI) runs each block's short benches at the corner crossings that the ranges allow. There the centre frequency at code 8 spreads from 71.1 to 131.7 MHz, so the PLL must choose a trim code for each part, and the macro has no trim search. The record also lists misses of the balanced gain, the reference's start-up, the tuning headroom and the reference's hold on Vflip at one or two crossings each, which are not mended yet. It was made at commit 8e4fa58, on the redrawn core.
 
 ## Plots
 

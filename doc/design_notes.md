@@ -104,6 +104,7 @@ Each row below is still missed in the run named in `signoff/pending`, which also
 1. R of res_generic_po: a wider spread (1.341), so R·C would spread more. Not built.
 2. R of res_high_po_1p41: 0.8% narrower than R as built. Not built.
 3. Cx sized on the extracted core (17 × 17 µm) so that code 8 sits on the trim window's centre: 98.3 / 81.6 / 117.9 MHz at tt / slow / fast, inside 80 to 120 MHz at the three corners, with 1.9% to spare at slow. The crossings still spread from 70.5 to 132.5 MHz (doc/crossings.md), and the smaller Cx costs duty over mismatch (below).
+4. Cx sized again on the redrawn core's own extraction (17.57 × 17.57 µm): 98.15 / 80.67 / 119.43 MHz (clean-clone CI run of 930cb4e), 0.67 MHz above 80 at slow and 0.57 MHz below 120 at fast. The crossings spread from 71.1 to 131.7 MHz (`make crossings` at 8e4fa58).
 
 **drift.** T = 4·R·Cx + 2·td, and the switching delay grows hot, more so on the drawn core (about 100 fF on each drain and 76 fF on each clamp gate). The schematic core gave −3.8% at tt and the extracted core −5.8% (`signoff sim drift` at tt, Cx at 18.5 µm).
 1. The ΔVgs cell for the replica's switching device (see the Core notes): the schematic core went to +0.2 / −3.6% at tt.
