@@ -32,6 +32,7 @@ def test_kit_counts_the_overlap_and_the_corrected_plane_order_does_not(tmp_path)
 
 def test_no_result_without_an_output_folder(tmp_path):
     env = {key: value for key, value in os.environ.items() if key != "MIM_CASE_OUT"}
-    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(KIT_MAGICRC), str(ROOT / "layout/mim_case.tcl")],
-                   cwd=tmp_path, env=env, stdin=subprocess.DEVNULL, capture_output=True, timeout=300)
+    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(KIT_MAGICRC), str(ROOT / "layout/mim_case.tcl")],
+                          cwd=tmp_path, env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300)
+    assert "MIM_CASE_OUT" in done.stdout + done.stderr
     assert not list(tmp_path.rglob("*.txt"))
