@@ -68,7 +68,7 @@ Outside CI, `make crossings` runs each block's short benches at the corner cross
 
 `layout/hogback_core.tcl` draws the core from the kit's device generators with explicit routes, reading every w, l and nf from `spice/hogback_core.spice`. Each side is one cluster beside the axis (timing capacitor, hold devices, sources, pair, clamps, the load and shift resistors in one array across the axis, the followers in one deep n-well across it), with the fast nets as metal3 spines next to the axis and only supplies and biases on the side trunks. The plot is `doc/hogback_core_layout.png` (`make layout-png`); the layout notes are in `doc/design_notes.md`.
 
-Every row that names hogback_core, and every whole-oscillator bench, uses `build/extracted_own/hogback_core.spice`, the project's own C-only extraction (`make extract`, signoff's `extracted` key), not Magic's netlist with the kit's technology. The kit's technology puts the MIM plane last in its plane order, so metal4 over metal3 under every MIM is extracted between the plates besides the device, about 4.5% of the MIM on top of its model value; in silicon the top plate lies between the two metals and carries that field itself. `make mim-case` shows it on one 17 × 17 µm MIM: 26.25 fF between the plates besides the 588.2 fF device with the kit's technology, 2.10 fF with the project's copy (`layout/mim_tech.sh`), whose only change puts the MIM plane between metal3 and metal4. signoff matches that netlist against the schematic and requires at least half of Magic's capacitance. `make extract` makes both netlists from the same GDS and prints the wiring on each fast net, everything but the devices counted (as printed in the CI run of 930cb4e):
+Every row that names hogback_core, and every whole-oscillator bench, uses `build/extracted_own/hogback_core.spice`, the project's own C-only extraction (`make extract`, signoff's `extracted` key), not Magic's netlist with the kit's technology. The kit's technology puts the MIM plane last in its plane order, so metal4 over metal3 under every MIM is extracted between the plates besides the device, about 4.5% of the MIM on top of its model value; in silicon the top plate lies between the two metals and carries that field itself. `make mim-case` shows it on one 17 × 17 µm MIM (run on the sources of commit 3c66c34): 26.25 fF between the plates besides the 588.2 fF device with the kit's technology, 2.10 fF with the project's copy (`layout/mim_tech.sh`), whose only change puts the MIM plane between metal3 and metal4. signoff matches that netlist against the schematic and requires at least half of Magic's capacitance. `make extract` makes both netlists from the same GDS and prints the wiring on each fast net, everything but the devices counted (as printed in the CI run of 930cb4e):
 
 | net | own extraction (signed off) | kit's technology | removed | budget |
 | --- | --- | --- | --- | --- |
