@@ -60,7 +60,7 @@ The project's own rows, from the same run:
 
 The rows not met are listed with their reasons in `signoff/pending`, and the attempts made on each are in `doc/design_notes.md`. Both planted faults of the circuits are caught: the reference without its start-up leg fails reference_startup, and the trim bus wired in reverse bit order fails model_agreement. The drawn core's own configuration (`signoff/hogback_core.toml`) ended SIGNOFF PASS in the same run: DRC, LVS and pex clean, the planted single-orientation Cx caught by LVS, and a core area of 7957 µm² (10411 µm² in the first drawing). Against the last run on the first drawing (commit 9a2aae1, Magic's netlist, Cx 17 µm) the centre frequency moved from 98.29 / 81.56 / 117.86 to 98.15 / 80.67 / 119.43 MHz and the trim reach from 1.68 / 0.20 / 1.47% to 1.81 / 0.59 / 1.60%, and the redraw took the drift from −6.90 / −6.40 / −7.37% to −6.04 / −5.61 / −6.49%, the flip against the reference from +5.27 / +3.45 / +4.37% to +3.04 / +1.70 / +1.53%, the clamp-gate settling from 458 / 409 / 606 to 388 / 342 / 523 ps, the largest trim step from 3.97 / 3.98 / 4.02% to 3.94 / 3.94 / 3.97% and the duty over mismatch from 48.26 to 53.17% to 48.31 to 52.40% (tt / slow / fast), so the duty over mismatch and the trim step are now met. Cx is 17.57 × 17.57 µm for each half, sized on the own extraction so that code 8 runs near 98 MHz at tt; the centre frequency keeps 0.67 MHz above 80 at slow and 0.57 MHz below 120 at fast.
 
-In that run hogback_core ended SIGNOFF PASS, and hogback ended SIGNOFF FAIL only because two pending rows that the redraw closed (duty_mismatch and trim_step) were still listed, which signoff refuses ("nothing fails under the pending row"); every other failure was a pending row. Those rows were then removed from `signoff/pending`. The run took 19 min 10 s of wall time and 115 CPU minutes on 8 cores with an empty HOME, with 153 unit tests passing, inside the 185 CPU minutes that keep a 2-core machine inside CI's 120-minute limit. The clean-clone CI run of commit 3c66c34 (these documents, the pending rows and the extraction commands shared with `make mim-case`) gave the same figures, ended SIGNOFF OPEN for hogback and SIGNOFF PASS for hogback_core, and took 17 min 42 s of wall time and 107 CPU minutes. The last, on commit b274799 (the crossing record made again and two tests of `make mim-case` added), gave the same figures and verdicts in 17 min 33 s of wall time and 105 CPU minutes, with 155 unit tests passing.
+In that run hogback_core ended SIGNOFF PASS, and hogback ended SIGNOFF FAIL only because two pending rows that the redraw closed (duty_mismatch and trim_step) were still listed, which signoff refuses ("nothing fails under the pending row"); every other failure was a pending row. Those rows were then removed from `signoff/pending`. The run took 19 min 10 s of wall time and 115 CPU minutes on 8 cores with an empty HOME, with 153 unit tests passing, inside the 185 CPU minutes that keep a 2-core machine inside CI's 120-minute limit. The clean-clone CI run of commit 3c66c34 (these documents, the pending rows and the extraction commands shared with `make mim-case`) gave the same figures, ended SIGNOFF OPEN for hogback and SIGNOFF PASS for hogback_core, and took 17 min 42 s of wall time and 107 CPU minutes. The last, on commit b274799 (the crossing record made again and two tests of `make mim-case` added), gave the same figures and verdicts in 17 min 33 s of wall time and 105 CPU minutes, with 155 unit tests passing. A run on commit a3997f8 (a test of `make mim-case` made stricter) gave the same again in 17 min 51 s and 107 CPU minutes.
 
 Outside CI, `make crossings` runs each block's short benches at the corner crossings and all 16 trim codes at the three corners; its record is `doc/crossings.md`, misses included. It was last made at commit 8e4fa58, on the redrawn core, and misses the same rows at the same crossings as on the first drawing, with the centre frequency at code 8 from 71.1 to 131.7 MHz.
 
