@@ -296,16 +296,23 @@ def measure_vco(folder):
 
 
 def measure_supply(folder):
+    """Change from 1.62 to 1.98 V at the corner's temperature and at each end of the range."""
     windows, found = read_windows(folder), {}
-    for name, volts in (("vdd_162", SUPPLY_LOW), ("vdd_198", SUPPLY_HIGH)):
-        if name not in windows:
-            raise MeasureError(f"no window {name}")
-        wave = load(folder, windows[name])
-        if abs(supply_voltage(wave) - volts) > 0.005:
-            raise MeasureError(f"window {name} ran at {supply_voltage(wave):.4g} V, not {volts} V")
-        found[name] = clock_frequency(wave)
-    return {"f_162_mhz": found["vdd_162"] / 1e6, "f_198_mhz": found["vdd_198"] / 1e6,
-            "change_pct": change_pct(found["vdd_198"], found["vdd_162"])}, []
+    for suffix in ("", "_m40", "_125"):
+        for name, volts in ((f"vdd_162{suffix}", SUPPLY_LOW), (f"vdd_198{suffix}", SUPPLY_HIGH)):
+            if name not in windows:
+                raise MeasureError(f"no window {name}")
+            wave = load(folder, windows[name])
+            if abs(supply_voltage(wave) - volts) > 0.005:
+                raise MeasureError(f"window {name} ran at {supply_voltage(wave):.4g} V, not {volts} V")
+            found[name] = clock_frequency(wave)
+    figures = {"f_162_mhz": found["vdd_162"] / 1e6, "f_198_mhz": found["vdd_198"] / 1e6,
+               "change_pct": change_pct(found["vdd_198"], found["vdd_162"]),
+               "change_m40_pct": change_pct(found["vdd_198_m40"], found["vdd_162_m40"]),
+               "change_125_pct": change_pct(found["vdd_198_125"], found["vdd_162_125"])}
+    figures["change_worst_pct"] = worst_from_centre(
+        [figures[key] for key in ("change_pct", "change_m40_pct", "change_125_pct")], 0.0)
+    return figures, []
 
 
 def frequencies(folder, names, prefix):

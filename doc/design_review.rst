@@ -285,3 +285,72 @@ stage, the model and the trim logic.
      - The script reads w, l and nf from the schematic and names its rule
        distances; the MIMs are placed from their bodies.
      - lvs; the planted single-orientation Cx
+
+Fifth review, of the reference and the tuning stage over temperature and supply
+-------------------------------------------------------------------------------
+
+The third round's cases about drift and supply (R25, R26, R30, R31) were worked on
+the redrawn core, with the top cell's wire loads added first. Each fix was run one
+bench at a time on scratch copies before it was kept, and the design notes
+(Temperature and supply) hold the budget, every attempt and the figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 40 20
+
+   * - Case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R25. The drift is the switching delay and a half-cancelled R: the
+       timing current fell 22% at 125 C because the swing target fell
+       0.18 %/K, and the ratio mirror removed only part of R's coefficient.
+     - serious, measured
+     - A current-mode PTAT sum from the trip-current cell into the target's
+       resistor flattens the target to about -0.13 %/K. A flatter one runs out
+       of swing at fast and 125 C and of swing-loop phase margin at slow, so it
+       was not kept. The ratio was left as it was: the reference's start-up has
+       too little margin for a forcing amplifier in this part. The drift stays
+       open with its best figure.
+     - drift (five temperatures at each corner), reference_startup,
+       reference_stability, swing_loop_stability
+   * - R26. Closing the drift opens the centre frequency at fast: the corners
+       spread 1.606:1 at 27 C against the window's 1.5:1.
+     - serious
+     - The budget of both rows is written in the design notes. The spread was
+       narrowed by the supply fix below and by the tuning stage (the fast
+       corner runs at 1.98 V and the slow one at 1.62 V), and Cx recentred
+       both rows. What is left of the drift cannot be closed without losing
+       the centre row, which is kept.
+     - centre_frequency and drift together; the budget in the design notes
+   * - The trip-current cell's output device had its drain on a node that
+       follows vdd, so its Vds moved 0.36 V over the supply range and
+       drain-induced barrier lowering moved the cell's current. The replica's
+       switching device followed vdd and the core's flip moved 1.4% against
+       the replica's at fast.
+     - serious, measured
+     - The cell's output device is cascoded from a diode stacked on the
+       cell's own diode, and the PTAT share is cascoded on vbc. The supply
+       change fell from 2.10 / 2.00 / 2.37% to the figures in the README.
+     - supply_change, supply_change_cold, supply_change_hot
+   * - R30. The replica's on device is not at the core's drain voltage.
+     - moderate, measured
+     - Not built. The core's on device sits 0.26 to 0.46 V from its drain to
+       its source, not 0.12 to 0.2 V, and moving the replica's down to it (a
+       master copy returning the device's current into the replica's load)
+       took the core's flip to 10 to 18% above the replica's, because the
+       replica's larger Vds had been offsetting the core's switching
+       overshoot. The supply change fell only 0.35 to 0.4 points with it.
+     - flip_tracks_reference, supply_change
+   * - R31. The tuning stage's split follows vdd, because each steering
+       device drains from a timing node and its partner into vdd.
+     - moderate
+     - The dump devices drain into a pfet diode level that follows vdd at
+       1 V/V and sits near the timing node's mean level, and are 20% wider to
+       keep the zero-input split. Tail headroom at slow went from 4.2 to
+       11.9 mV; 20 mV was reached only by steering devices that let the top
+       of the tuning range fall at slow. With ideal sinks in its place the
+       supply change at fast was 2.10% against 2.37%, so the stage was not
+       the main term.
+     - supply_change, tune_tail_headroom, tune_cm105 (monotonic up to
+       +0.9 V), the crossings

@@ -90,18 +90,49 @@ def test_stopped_clock_gives_no_duty(tmp_path):
     assert "clk_n" in error
 
 
+def supply_runs(folder, low, high, supply=None):
+    """Clocks at 1.62 and 1.98 V; low and high map a temperature suffix ("", "_m40", "_125") to a frequency."""
+    frequencies, volts = {}, {}
+    for suffix in ("", "_m40", "_125"):
+        frequencies[f"162{suffix}"], volts[f"162{suffix}"] = low[suffix], 1.62
+        frequencies[f"198{suffix}"], volts[f"198{suffix}"] = high[suffix], 1.98
+    frequency_runs(folder, frequencies, "vdd", supply=supply if supply is not None else volts)
+
+
 def test_supply_change_has_the_sign_of_the_rise(tmp_path):
-    frequency_runs(tmp_path, {"162": 100e6, "198": 101e6}, "vdd", supply={"162": 1.62, "198": 1.98})
+    supply_runs(tmp_path, {"": 100e6, "_m40": 100e6, "_125": 100e6}, {"": 101e6, "_m40": 99e6, "_125": 102e6})
     code, figures, _ = run("supply", tmp_path)
     assert code == 0
     assert figures["change_pct"] == pytest.approx(1.0, abs=1e-4)
+    assert figures["change_m40_pct"] == pytest.approx(-1.0, abs=1e-4)
+    assert figures["change_125_pct"] == pytest.approx(2.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("high, worst", [
+    ({"": 101e6, "_m40": 97e6, "_125": 102e6}, -3.0),
+    ({"": 101e6, "_m40": 102e6, "_125": 97e6}, -3.0),
+    ({"": 104e6, "_m40": 97.5e6, "_125": 101e6}, 4.0),
+])
+def test_supply_worst_is_the_largest_change_either_way(tmp_path, high, worst):
+    supply_runs(tmp_path, {"": 100e6, "_m40": 100e6, "_125": 100e6}, high)
+    code, figures, _ = run("supply", tmp_path)
+    assert code == 0
+    assert figures["change_worst_pct"] == pytest.approx(worst, abs=1e-4)
 
 
 def test_supply_run_at_the_wrong_voltage_fails(tmp_path):
-    frequency_runs(tmp_path, {"162": 100e6, "198": 101e6}, "vdd", supply=1.8)
+    supply_runs(tmp_path, {"": 100e6, "_m40": 100e6, "_125": 100e6}, {"": 101e6, "_m40": 101e6, "_125": 101e6},
+                supply=1.8)
     code, figures, error = run("supply", tmp_path)
     assert code != 0 and not figures
     assert "1.62" in error
+
+
+def test_supply_without_a_temperature_end_fails(tmp_path):
+    frequency_runs(tmp_path, {"162": 100e6, "198": 101e6}, "vdd", supply={"162": 1.62, "198": 1.98})
+    code, figures, error = run("supply", tmp_path)
+    assert code != 0 and not figures
+    assert "vdd_162_m40" in error
 
 
 @pytest.mark.parametrize("frequencies, drift", [

@@ -88,6 +88,52 @@ The precharge pulls vbl_amp up through xvu until xvd, an nfet like the loop sink
 **Trim steps of 5.7 to 8.8% in the bench.** Three causes were found. The bench read each code at 350 to 450 ns while the reference was still settling (at slow the frequency was still 7 to 15% off). The source switches of stage 1 dropped 5 to 10 mV and degenerated their units, so the trim1 unit acted as 1.75 units. Stage 2's legs had different widths, and the model's threshold shift at a corner depends on the width, so the trim2 leg gave 0.1559 / 0.1592 / 0.1620 of the base leg at slow / tt / fast. The frequency also follows the current as about I^1.02 at code 0 and I^1.08 at code 15. Fix: stage 1 removes one diode unit (trim0) and adds a degenerated copy of the master (trim1) in equal steps, every switch sits in its leg's drain, every stage-2 leg is built from one unit width, sized by length, and the group steps are shaped against the core's law. The bench now reads 550 to 650 ns, because at 350 to 450 ns the lines still moved the frequency by 0.3%. Largest step 3.92 / 3.94 / 3.95% at tt / slow / fast, range 1.74 at tt (`signoff sim trim`, extracted core, before the Cx change). The margin to 4% is small, and the range is near 1.74:1 rather than the planned 1.77:1.
 
 
+## Temperature and supply
+
+**Budget of drift and centre frequency, written before the reference and the tuning stage were changed.** The centre row is judged at slow (ss, 1.62 V, −40 °C) and fast (ff, 1.98 V, 125 °C), and Cx scales both alike, so the two rows hold together only if f(fast, 125 °C) / f(slow, −40 °C) ≤ 1.5. With the top cell's wire loads added, the drift bench gives 127.54 MHz at fast and 79.41 MHz at slow at 27 °C, 1.606:1 (`signoff sim drift`, one corner each, working tree of 2026-12-25 on top of 672b460). Both rows therefore need (1 + d_fast,125) / (1 + d_slow,−40) ≤ 0.934, and the drift row allows no more than −4% and +4%. The supply change also enters, because the fast corner runs at 1.98 V and the slow one at 1.62 V: each point of supply change taken off at slow and fast narrows the ratio by about half a point.
+
+| corner | drift at −40 °C | drift at 125 °C | supply change | centre frequency |
+| --- | --- | --- | --- | --- |
+| now, tt | +1.40% | −6.10% | 2.10% | 97.95 MHz |
+| now, slow | +1.43% | −5.63% | 2.00% | 80.53 MHz |
+| now, fast | +1.39% | −6.54% | 2.37% | 119.09 MHz |
+| budget, tt | +2.5% | −3.6% | ≤ 1.0% | about 98 MHz |
+| budget, slow | +2.5% | −3.6% | ≤ 1.0% | ≥ 80.4 MHz |
+| budget, fast | +2.4% | −3.8% | ≤ 1.0% | ≤ 119.5 MHz |
+
+The budget is a nearly linear coefficient of about −0.037 %/K with the supply change at 1% or less: 1.606 × (1 − 0.007 − 0.005) × 0.962 / 1.024 = 1.491. The present shape is not linear. The frequency falls 0.021 %/K below 27 °C and 0.062 %/K above it, because the switching delay grows fastest when hot. The levers and what each is expected to give at tt and 125 °C:
+
+| lever | effect on the frequency at 125 °C | at −40 °C |
+| --- | --- | --- |
+| swing target flattened by a current-mode PTAT sum (timing current no longer falls 22% hot) | about +2% | about −0.5% |
+| resistor ratio made more exact | up to +1.7% | up to −1.1% |
+| replica's on device at the core's drain voltage | to be measured | to be measured |
+| tuning stage with equal Vds in each pair | small (the tail's share is −0.55%) | small |
+
+Every lever found so far that lifts the hot end also lowers the cold end, so the +2.5% at −40 °C has no lever yet, and the budget's cold end is the risk. If it is not reached, the two rows can still hold together only through a smaller supply change (about 0.5% at slow and fast), and otherwise the drift at fast stays open with the centre row kept, because the centre row is met and may not be given up.
+
+**What was built.** Four changes, in this order:
+
+1. The top cell carries an estimated wire load on every net between blocks (3.5 fF on each timing node, 3 fF on each drain, 13 fF on vbn, 5 to 7 fF on vbc, vbl and vbt, 15 fF on en), from a floorplan with the tuning stage above the core's timing-node pins, the buffer above its drain pins and the reference beside it, at about 0.1 fF per µm of metal2. Alone, they moved tt from 98.15 to 97.95 MHz.
+2. The tuning stage's dump devices drain into a pfet diode level that follows vdd at 1 V/V and sits near the timing node's mean level, so both devices of a pair see about the same Vds (see Tuning).
+3. The swing target is a current-mode sum: a copy of the trip-current cell's PTAT current is fed into ta beside R2, and R2 is longer, so the target falls about 0.13 %/K instead of 0.19 %/K. The swing loop's integrator (20 µm), output cap (5 µm) and zero resistor (l = 10) were resized with it.
+4. The trip-current cell's output device is cascoded, and the PTAT copy is cascoded on vbc. Before, xpk's drain sat on pd, which follows vdd, and drain-induced barrier lowering moved the cell's current with vdd. The replica's switching device took that current, so the replica's Vflip rose with vdd, the swing loop lowered the core's swing, and the core's flip moved against the replica's: +2.95% at 1.62 V and +1.55% at 1.98 V at fast (core_flip deck run at both supplies, scratch). The cascoded cell gives a lower current, so xsb went from 4 to 4.75 units, and Cx was recentred (17.74 µm).
+
+The supply change was separated first, at fast and always against 2.37%: with the reference on its own fixed 1.8 V supply the change was 3.64%, with the reference and the tuning stage on it 4.89%, and with ideal sinks carrying the tuning stage's mean current (67.3 µA) in its place 2.10%. So the tuning stage was a quarter of a point and the rest was the core's flip against the replica, which the fixed-supply runs do not separate because the replica then no longer follows the core. The core_flip deck at the two supplies found the cell.
+
+**Measured after, against the budget.** Extracted core, `signoff sim BENCH --corner C --samples 0`, one bench at one corner each, on the working tree of 2026-12-25 with all four changes (the README gives the clean-clone CI figures):
+
+| corner | drift at −40 °C | at 0 °C | 27 °C | at 85 °C | at 125 °C | supply change at the corner's temperature / −40 °C / 125 °C | centre frequency |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| budget, tt | +2.5% | | | | −3.6% | ≤ 1.0% | about 98 MHz |
+| tt | +2.19% | +1.13% | 97.02 MHz | −3.22% | −5.80% | 1.02 / 0.57 / 1.43% | 96.98 MHz |
+| budget, slow | +2.5% | | | | −3.6% | ≤ 1.0% | ≥ 80.4 MHz |
+| slow | +2.43% | +1.17% | 79.14 MHz | −3.21% | −5.82% | 0.70 / 0.70 / 1.56% | 81.05 MHz |
+| budget, fast | +2.4% | | | | −3.8% | ≤ 1.0% | ≤ 119.5 MHz |
+| fast | +2.06% | +1.13% | 125.78 MHz | −3.32% | −5.87% | 1.41 / 0.47 / 1.41% | 118.30 MHz |
+
+The cold end and the supply change are within about half a point of the budget, and the supply change is inside ±2% over the whole box. The hot end is 2.2 points short. The corner ratio is now f(fast, 125 °C) / f(slow, −40 °C) = 118.30 / 81.05 = 1.460, so there is room for about 2.7% more frequency at fast and 125 °C before the centre row is lost, but every way found to lift the hot end further failed another row (attempts 5 to 8 under drift below).
+
 ## Rows still open
 
 Each row below is still missed in the run named in `signoff/pending`, which also holds its best figure. Scratch runs are copies of a signoff run's deck with the cells edited, one bench at one corner. The attempts are listed with what was changed and what it gave.
@@ -111,6 +157,12 @@ Each row below is still missed in the run named in `signoff/pending`, which also
 2. Resistor-ratio mirror degeneration 1.5 times deeper (res_generic_po l = 405, copies l = 27.45): −5.15% at tt and −5.52% at fast, but the master ran out of headroom at 1.62 V and ref_start failed (24.6% at slow). Not kept.
 3. Twice as deep (l = 540 and 36.6): −4.83% at tt; the reference loop lost its dc gain at slow. Not kept.
 4. The redrawn core (shorter drain and clamp-gate wiring): −6.04 / −5.61 / −6.49% at tt / slow / fast against −6.90 / −6.40 / −7.37% (clean-clone CI run of 930cb4e; each temperature in the Layout notes).
+5. A current-mode PTAT sum in the swing target, strong (PTAT copy 5 times the cell's current, about −0.07 %/K), with the old tuning stage (scratch copies, drift bench): −4.42 / −4.96 / −4.01% at 125 °C and +0.91 / +1.29 / +0.66% at −40 °C. The centre row would have gone: f(fast, 125 °C) / f(slow, −40 °C) = 123.01 / 80.37 = 1.531. The reference also missed its start-up at fast (2.32% at 300 ns).
+6. The same sum at half strength (about −0.11 %/K): −4.84% at fast and −4.99% at slow, ratio 1.517, and −5.01% at tt. The reference's start-up failed at fast and slow (2.46 and 1.75%), because a target with a fixed PTAT part asks for more master current than a proportional one while the master is still low, and the swing loop's gain rose 13%, which took its margin at slow from 66° to 57°. Smaller integrator and output caps and a shorter zero resistor (20 µm, 5 µm, l = 10) gave 64° and start-up errors of 0.001 / 0.16 / 0.65%; they were kept.
+7. With the new tuning stage and the cascoded trip-current cell (the present circuit): −5.80 / −5.82 / −5.87% at 125 °C and +2.19 / +2.43 / +2.06% at −40 °C. The tuning stage's dump level, a pfet diode, falls faster with temperature than the timing node, so the zero-input split favours the timing node when cold: about +1% at −40 °C and −1% at 125 °C. With xsb at 5 units instead of 4.75 the hot end read −5.44 / −5.46 / −5.49%, but the core's flip went to −2.19% of the replica's at fast.
+8. The PTAT copy at 7.5 times the cell's current with R2 at l = 118 (−0.05 %/K, the replica's swing 0.394 V at 125 °C): the swing loop's margin at slow fell to 51.9° (58.9° with 11 kΩ of degeneration), and the reference's start-up error at fast rose to 2.4%. Not kept.
+
+The drift is now held by the reference's loops, not by the centre row: f(fast, 125 °C) / f(slow, −40 °C) is 1.460, with room for about 2.7% more at the hot end. The next levers are a dump level whose drop follows the timing node over temperature (about one point at 125 °C, by attempt 7), and a swing loop whose gain spreads less between slow (23 MHz crossover) and fast (7 MHz), which would let the PTAT share grow.
 
 **balanced_gain.** The worst case is code 0 at −0.3 V tuning at fast. Schematic core, core_balance at fast: 1.48 as built (1.64 extracted).
 1. Clamp L 0.35 → 0.5: 1.64.
@@ -118,10 +170,13 @@ Each row below is still missed in the run named in `signoff/pending`, which also
 3. Both: 1.86.
 None reaches 2, and each moves the swing and the drawn core.
 
-**supply_change.** The frequency rises with vdd at every corner, most at fast.
+**supply_change (met, kept for the record).** The frequency rises with vdd at every corner, most at fast.
 1. lvt pfet mirrors at L = 6 and the first trim stage on the master's gate (see the Reference notes): 13.8% down to about 2%.
 2. A cascode on each bias line: 1.6% at tt and 1.7% at slow on the first drawn core.
 3. Line cascodes at L = 2 instead of 1 (scratch copy of the signoff run's fast supply deck): 2.44% against 2.31%, worse. Not kept.
+4. The tuning stage's dump devices on a level that follows vdd (review case R31): 1.78 / 1.53 / 2.15% (scratch runs of the supply bench on the tuning stage alone changed).
+5. The replica's on device at the core's Vds (review case R30), its current returned into the replica's load by a master copy: 1.75 / 1.77 / 1.99%, but the core's flip went to +14.3 / +10.1 / +18.1% of the replica's and the reference missed its start-up at slow and fast, because the replica's larger Vds had been offsetting the core's switching overshoot. The core's on device sits 0.26 to 0.46 V from drain to source, not 0.12 to 0.2 V. Not kept.
+6. The trip-current cell cascoded, with the tuning stage of attempt 4 and the PTAT target: 1.02 / 0.70 / 1.41% at each corner's temperature, 0.57 / 0.70 / 0.47% at −40 °C and 1.43 / 1.56 / 1.41% at 125 °C. Met everywhere.
 
 **duty_mismatch (met on the redrawn core, kept for the record).** This row was met with Cx at 18.5 µm (48.39 to 52.46% over the 60 samples). With Cx at 17 µm one slow sample reads 53.17%. A mismatch between the two sides' switching delays is a larger share of a shorter period.
 1. Cx 17 µm, 20/0.25 tuning devices: 53.17% at slow, sample 15.
@@ -129,7 +184,7 @@ None reaches 2, and each moves the swing and the drawn core.
 3. Cx back at 18.5 µm: 52.93% at slow, but the centre frequency (about 74 MHz) and the trim reach at slow fail.
 4. The redrawn core, with its shorter switching delay and Cx at 17.57 µm: 48.31 to 52.40% over the 60 samples (clean-clone CI run of 930cb4e). Met.
 
-**flip_tracks_reference and clamp_gate_settling.** The drawn core's drain and clamp-gate wiring delays the flip and the clamp gate. Scratch runs of core_flip at fast on the first drawing, from +4.37% and 604 ps:
+**flip_tracks_reference (met now) and clamp_gate_settling.** The drawn core's drain and clamp-gate wiring delays the flip and the clamp gate. Scratch runs of core_flip at fast on the first drawing, from +4.37% and 604 ps:
 1. The 800 fF drain-to-gate MIM (earlier): settling from 1706 ps to about 500 ps.
 2. That MIM at 26 µm instead of 20 µm: +0.29% and 586 ps, but the drain's off level moves to 12.6 mV against 10 mV.
 3. The wiring capacitance on outp, outn, ga and gb halved in the extracted netlist, as a tighter layout would give: +1.61% and 506 ps. This needed the core redrawn.
@@ -138,6 +193,7 @@ On the redrawn core (core_flip, one corner each, extracted core) the flip reads 
 4. Drain MIMs at 24 µm, drawn and extracted (Cx 17.69 µm to keep code 8 near 98 MHz): +1.56 / +0.43 / −0.70% and 383 / 338 / 520 ps, the flip met at every corner with the off level at most 5.5 mV. But the largest trim step rose from 3.94 / 3.94 / 3.97% to 4.06 / 4.05 / 4.08% (every step about 0.1 point larger, so the frequency follows the current more steeply), and the larger plates put 50.7 / 50.1 fF on the drains and 36.5 / 35.3 fF on the clamp gates, over the 50 and 35 fF budgets (by the technology's metal3 area and edge figures, the plate's own capacitance to the substrate is 12.5 fF at 24 µm against 9.5 fF at 20 µm). The trim step protects trim_reach for every part, so the 20 µm MIM was kept.
 5. Drain MIMs at 16 µm (scratch, fast): +3.45% and 551 ps, worse.
 6. Settling budget at fast, scratch runs with the core and the replica changed together (so that the replica still copies the core): clamps halved (24/0.35 a side) 481 ps, but the flip moves to −6.8%; followers halved (8/1) 527 ps; floor sinks doubled (12/1, about twice the follower's current at fast and hot) 526 ps. Against the 523 ps of the drawn core, neither the follower nor its current matters, and the clamp's gate costs about 40 ps.
+7. With the trip-current cell cascoded (see Temperature and supply), the replica's switching device runs at a lower current and the core's flip went to +4.99 / +4.22% of the replica's at tt / fast. Raising xsb from 4 to 5 units gave +0.54 / +0.33 / −2.86%, and 4.75 units gives +1.87 / +1.24 / −0.64% at tt / slow / fast, met at every corner with 0.13 points to spare at tt. The trip bias scales the replica's switching step, so it stands in for the core's switching overshoot, which is what the row measured.
 
 In the fast waveform the clamp gate moves 0.88 V per volt of the drain's step and keeps to the drain's shape within a few millivolts, so the settling time is the drain's own edge: the switching current charging the drain's whole capacitance (the other pair's gate, the clamp's gate through the MIM, the wiring). What is left for 300 ps is a faster drain edge, from more switching current or a smaller swing, both outside the core; flip tracking at tt needs the replica to carry the core's switching overshoot, or the 24 µm MIM together with trim steps reshaped for the steeper law, which is the reference's part.
 
