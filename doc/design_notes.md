@@ -50,6 +50,10 @@ Failures met while designing the blocks, each with its cause and the fix. Figure
 
 The precharge pulls vbl_amp up through xvu until xvd, an nfet like the loop sinks at a unit's current, takes lb low. A weaker detector (1.5/1.5, or a doubled pull-up) left lb high in steady state at ss and 125 °C, where vbl is lowest, so the 2/1 detector was kept. The margin at fast is thin, and the start-up error moves by a few tenths of a percent with every change in the reference. The doubled loop-amplifier tail also brought reference_holds_vflip to 1.62 / 1.80 / 1.63% (from 1.97 / 2.15 / 1.96%).
 
+**The loop amplifier's input common mode follows vdd.** Operating points at 1.62 and 1.98 V (before the cell cascode): the inputs (nr and s2) sit at 0.69 / 1.04 V at tt, 0.57 / 0.92 V at slow and 0.85 / 1.20 V at fast, and the input pair keeps at least 0.38 V from source to drain against a saturation voltage of at most 0.22 V. The amplifier's offset (nr against s2) moves 0.50 / 0.48 / 0.82 mV between the two supplies, under the 1 mV that would move Vflip by half a percent. The tail (xat) runs in its linear region at every corner (0.15 to 0.28 V against 0.29 to 0.41 V), carrying 13 to 16 µA instead of the 20 µA its ratio gives. It was left so, because its current sets the loop's crossover and the start-up margin. The systematic offset of 1.7 to 4.0 mV takes up most of the reference_holds_vflip row (1.6 to 1.8% against 2%).
+
+**The vbl precharge stays on at code 0 when hot.** At 125 °C and trim code 0 the swing loop holds vbl at 0.57 to 0.59 V, below the level where xvd takes lb low, so lb sits at 0.8 to 1.3 V, xvu pulls on vbl_amp against the loop, and the replica's Vflip ends 2.2% (tt) and 4.5% (slow) below its trend (dc sweeps of the reference alone, scratch). The first block had the same floor at code 0. The start-up depends on where the precharge stops, so the detector was not moved in this part. Listed in `signoff/pending`.
+
 ## Tuning
 
 **Tuning reached +17 / −20%.** The clamp lets Vflip grow with the current, so a ±36% change of current gave about ±18% of frequency. Fix: tail current 1.43 times the centre timing current (100 µA half tails), fixed sources 40 µA, degeneration 2.2 kΩ. Now +26 / −32% at tt.
@@ -79,6 +83,8 @@ The precharge pulls vbl_amp up through xvu until xvd, an nfet like the loop sink
 
 - The tuning staircase's first level was read while the reference was still settling, so the first step read high at every corner and tune_monotonic failed at fast (77.8 MHz at −0.3 V against 76.8 at −0.2 V). Held at fixed levels the fast corner gives 73.50 and 77.89 MHz. The first level is now held for 900 ns and later steps last 115 ns, each read over its last 100 ns.
 - CI took 39 minutes on 8 cores. The whole-oscillator benches now run at a 50 ps maximum step (87.583 against 87.556 MHz and 50.54 against 50.57% duty at tt for 20 ps, 2.4 times faster), the vco bench runs 700 ns and reads 450 to 700 ns (the same frequency as 540 to 980 ns), and the reference loop bench is an ac run.
+
+- With the trip-current cell's cascode biased from a diode stacked on the cell's own diode, the dc operating points of two benches at slow fell to ngspice's transient fallback under signoff's settings. The swing loop bench's ac point read en as 0 and every bias line at 0 V with one sizing (it failed with a loop gain of 9e-7 at 1 kHz; a plain ngspice run of the same deck converged to the working point), and core_balance found no balanced point at code 15 and +0.3 V, so balanced_gain printed nothing at slow in the clean-clone CI run of ad704c5. With the cascode's gate on vbc both benches converge at every corner. A bench that finds no working point fails loudly, as it should.
 
 ## Trim
 
@@ -117,7 +123,7 @@ Every lever found so far that lifts the hot end also lowers the cold end, so the
 1. The top cell carries an estimated wire load on every net between blocks (3.5 fF on each timing node, 3 fF on each drain, 13 fF on vbn, 5 to 7 fF on vbc, vbl and vbt, 15 fF on en), from a floorplan with the tuning stage above the core's timing-node pins, the buffer above its drain pins and the reference beside it, at about 0.1 fF per µm of metal2. Alone, they moved tt from 98.15 to 97.95 MHz.
 2. The tuning stage's dump devices drain into a pfet diode level that follows vdd at 1 V/V and sits near the timing node's mean level, so both devices of a pair see about the same Vds (see Tuning).
 3. The swing target is a current-mode sum: a copy of the trip-current cell's PTAT current is fed into ta beside R2, and R2 is longer, so the target falls about 0.13 %/K instead of 0.19 %/K. The swing loop's integrator (20 µm), output cap (5 µm) and zero resistor (l = 10) were resized with it.
-4. The trip-current cell's output device is cascoded, and the PTAT copy is cascoded on vbc. Before, xpk's drain sat on pd, which follows vdd, and drain-induced barrier lowering moved the cell's current with vdd. The replica's switching device took that current, so the replica's Vflip rose with vdd, the swing loop lowered the core's swing, and the core's flip moved against the replica's: +2.95% at 1.62 V and +1.55% at 1.98 V at fast (core_flip deck run at both supplies, scratch). The cascoded cell gives a lower current, so xsb went from 4 to 4.75 units, and Cx was recentred (17.74 µm).
+4. The trip-current cell's output device is cascoded from vbc, and so is the PTAT copy. Before, xpk's drain sat on pd, which follows vdd, and drain-induced barrier lowering moved the cell's current with vdd. The replica's switching device took that current, so the replica's Vflip rose with vdd, the swing loop lowered the core's swing, and the core's flip moved against the replica's: +2.95% at 1.62 V and +1.55% at 1.98 V at fast (core_flip deck run at both supplies, scratch). The cascoded cell gives a lower current, so xsb went from 4 to 4.6 units, and Cx was recentred (17.74 µm).
 
 The supply change was separated first, at fast and always against 2.37%: with the reference on its own fixed 1.8 V supply the change was 3.64%, with the reference and the tuning stage on it 4.89%, and with ideal sinks carrying the tuning stage's mean current (67.3 µA) in its place 2.10%. So the tuning stage was a quarter of a point and the rest was the core's flip against the replica, which the fixed-supply runs do not separate because the replica then no longer follows the core. The core_flip deck at the two supplies found the cell.
 
