@@ -329,7 +329,8 @@ bench at a time on scratch copies before it was kept, and the design notes
        switching device followed vdd and the core's flip moved 1.4% against
        the replica's at fast.
      - serious, measured
-     - The cell's output device and the PTAT share are cascoded from vbc. The supply
+     - The cell's output device is cascoded from a diode stacked on the
+       cell's own diode, and the PTAT share is cascoded on vbc. The supply
        change fell from 2.10 / 2.00 / 2.37% to the figures in the README.
      - supply_change, supply_change_cold, supply_change_hot
    * - R30. The replica's on device is not at the core's drain voltage.

@@ -11,8 +11,8 @@ xmb outn outp xb vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=9.9 as=12.
 
 * timing capacitor, two anti-parallel halves of about 0.6 pF, sized on the extracted core
 * so that code 8 sits between the centre row's limits at slow and fast (97 MHz at tt)
-xcx1 xa xb sky130_fd_pr__cap_mim_m3_1 w=17.78 l=17.78
-xcx2 xb xa sky130_fd_pr__cap_mim_m3_1 w=17.78 l=17.78
+xcx1 xa xb sky130_fd_pr__cap_mim_m3_1 w=17.74 l=17.74
+xcx2 xb xa sky130_fd_pr__cap_mim_m3_1 w=17.74 l=17.74
 
 * timing sources: four line units, 38 uA at tt; the tuning stage adds 79 uA at zero tuning
 * (the model's reference and tuning benches)

@@ -84,7 +84,7 @@ The precharge pulls vbl_amp up through xvu until xvd, an nfet like the loop sink
 - The tuning staircase's first level was read while the reference was still settling, so the first step read high at every corner and tune_monotonic failed at fast (77.8 MHz at −0.3 V against 76.8 at −0.2 V). Held at fixed levels the fast corner gives 73.50 and 77.89 MHz. The first level is now held for 900 ns and later steps last 115 ns, each read over its last 100 ns.
 - CI took 39 minutes on 8 cores. The whole-oscillator benches now run at a 50 ps maximum step (87.583 against 87.556 MHz and 50.54 against 50.57% duty at tt for 20 ps, 2.4 times faster), the vco bench runs 700 ns and reads 450 to 700 ns (the same frequency as 540 to 980 ns), and the reference loop bench is an ac run.
 
-- With the trip-current cell's cascode biased from a diode stacked on the cell's own diode, the dc operating points of two benches at slow fell to ngspice's transient fallback under signoff's settings. The swing loop bench's ac point read en as 0 and every bias line at 0 V with one sizing (it failed with a loop gain of 9e-7 at 1 kHz; a plain ngspice run of the same deck converged to the working point), and core_balance found no balanced point at code 15 and +0.3 V, so balanced_gain printed nothing at slow in the clean-clone CI run of ad704c5. With the cascode's gate on vbc both benches converge at every corner. A bench that finds no working point fails loudly, as it should.
+- With the trip-current cell's cascode biased from a diode stacked on the cell's own diode, the dc operating points of two benches at slow fell to ngspice's transient fallback under signoff's settings. The swing loop bench's ac point read en as 0 and every bias line at 0 V with one sizing (it failed with a loop gain of 9e-7 at 1 kHz; a plain ngspice run of the same deck converged to the working point), which a 16/1 cascode cured. core_balance still finds no balanced point at slow at one of its nine code and tuning points, so balanced_gain prints nothing at slow (clean-clone CI run of ad704c5). Starting values for the cell's nodes in the bench (.nodeset) and 1000 iterations did not help. A cascode gated from vbc converged everywhere but follows the trim code, and the largest trim step at fast went to 4.02% (clean-clone CI run of c336317); one gated from vg kept the trim steps at 3.97% but the reference missed its start-up at slow and fast (1.26 and 1.08% at 300 ns). The stacked diode was kept, and the missing slow figure stands under balanced_gain in `signoff/pending`, whose fast figure fails the row anyway.
 
 ## Trim
 
@@ -123,7 +123,7 @@ Every lever found so far that lifts the hot end also lowers the cold end, so the
 1. The top cell carries an estimated wire load on every net between blocks (3.5 fF on each timing node, 3 fF on each drain, 13 fF on vbn, 5 to 7 fF on vbc, vbl and vbt, 15 fF on en), from a floorplan with the tuning stage above the core's timing-node pins, the buffer above its drain pins and the reference beside it, at about 0.1 fF per µm of metal2. Alone, they moved tt from 98.15 to 97.95 MHz.
 2. The tuning stage's dump devices drain into a pfet diode level that follows vdd at 1 V/V and sits near the timing node's mean level, so both devices of a pair see about the same Vds (see Tuning).
 3. The swing target is a current-mode sum: a copy of the trip-current cell's PTAT current is fed into ta beside R2, and R2 is longer, so the target falls about 0.13 %/K instead of 0.19 %/K. The swing loop's integrator (20 µm), output cap (5 µm) and zero resistor (l = 10) were resized with it.
-4. The trip-current cell's output device is cascoded from vbc, and so is the PTAT copy. Before, xpk's drain sat on pd, which follows vdd, and drain-induced barrier lowering moved the cell's current with vdd. The replica's switching device took that current, so the replica's Vflip rose with vdd, the swing loop lowered the core's swing, and the core's flip moved against the replica's: +2.95% at 1.62 V and +1.55% at 1.98 V at fast (core_flip deck run at both supplies, scratch). The cascoded cell gives a lower current, so xsb went from 4 to 4.6 units, and Cx was recentred (17.74 µm).
+4. The trip-current cell's output device is cascoded from a diode stacked on the cell's own diode, and the PTAT copy is cascoded on vbc. Before, xpk's drain sat on pd, which follows vdd, and drain-induced barrier lowering moved the cell's current with vdd. The replica's switching device took that current, so the replica's Vflip rose with vdd, the swing loop lowered the core's swing, and the core's flip moved against the replica's: +2.95% at 1.62 V and +1.55% at 1.98 V at fast (core_flip deck run at both supplies, scratch). The cascoded cell gives a lower current, so xsb went from 4 to 4.75 units, and Cx was recentred (17.74 µm).
 
 The supply change was separated first, at fast and always against 2.37%: with the reference on its own fixed 1.8 V supply the change was 3.64%, with the reference and the tuning stage on it 4.89%, and with ideal sinks carrying the tuning stage's mean current (67.3 µA) in its place 2.10%. So the tuning stage was a quarter of a point and the rest was the core's flip against the replica, which the fixed-supply runs do not separate because the replica then no longer follows the core. The core_flip deck at the two supplies found the cell.
 
