@@ -307,21 +307,23 @@ bench at a time on scratch copies before it was kept, and the design notes
        0.18 %/K, and the ratio mirror removed only part of R's coefficient.
      - serious, measured
      - A current-mode PTAT sum from the trip-current cell into the target's
-       resistor flattens the target to about -0.13 %/K. A flatter one runs out
-       of swing at fast and 125 C and of swing-loop phase margin at slow, so it
-       was not kept. The ratio was left as it was: the reference's start-up has
-       too little margin for a forcing amplifier in this part. The drift stays
-       open with its best figure.
+       resistor flattens the target to about -0.13 %/K. A flat one ran out of
+       swing-loop range at 125 C (dc sweep), and one at -0.05 %/K cost the
+       swing loop its phase margin at slow and the reference its start-up at
+       fast, so neither was kept. The ratio was left as it was; a forcing
+       amplifier was not tried, because the reference's start-up already had
+       too little margin. The drift stays open with its best figure.
      - drift (five temperatures at each corner), reference_startup,
        reference_stability, swing_loop_stability
    * - R26. Closing the drift opens the centre frequency at fast: the corners
        spread 1.606:1 at 27 C against the window's 1.5:1.
      - serious
-     - The budget of both rows is written in the design notes. The spread was
-       narrowed by the supply fix below and by the tuning stage (the fast
-       corner runs at 1.98 V and the slow one at 1.62 V), and Cx recentred
-       both rows. What is left of the drift cannot be closed without losing
-       the centre row, which is kept.
+     - The budget of both rows is written in the design notes. The supply fix
+       below (the fast corner runs at 1.98 V and the slow one at 1.62 V) and
+       the tuning stage's dump level, which turns the frequency up when cold,
+       brought f(fast, 125 C) / f(slow, -40 C) to 1.460, and Cx recentred
+       both rows. The centre row is kept, and it now leaves about 2.7% for the
+       drift's hot end, which the reference's loops do not yet reach.
      - centre_frequency and drift together; the budget in the design notes
    * - The trip-current cell's output device had its drain on a node that
        follows vdd, so its Vds moved 0.36 V over the supply range and

@@ -15,66 +15,78 @@ The core is drawn (`layout/hogback_core.tcl`) and signed off as a drawn block; t
 
 ## Results
 
-Figures come from the clean-clone CI run of 2026-12-25 on commit 930cb4e (`.ci/run` on the committed sources, which runs `signoff run` whole on both configurations), the first on the redrawn core. Every row that names hogback_core (centre frequency, trim reach, duty, duty over mismatch) and every whole-oscillator bench use the core extracted from its layout with the project's own extraction (see Core layout below); the other blocks are schematics. A figure marked tt is at 1.8 V and 27 °C; slow is ss, 1.62 V, −40 °C with resistors and capacitors high; fast is ff, 1.98 V, 125 °C with them low.
+Figures come from the clean-clone CI run of 2026-12-25 on commit a776cf7 (`.ci/run` on the committed sources, which runs `signoff run` whole on both configurations). Every row that names hogback_core (centre frequency, trim reach, duty, duty over mismatch) and every whole-oscillator bench use the core extracted from its layout with the project's own extraction (see Core layout below); the other blocks are schematics. A figure marked tt is at 1.8 V and 27 °C; slow is ss, 1.62 V, −40 °C with resistors and capacitors high; fast is ff, 1.98 V, 125 °C with them low.
 
 | row | limit | tt | slow | fast | met |
 | --- | --- | --- | --- | --- | --- |
 | function (clocks toggle rail to rail, complementary) | 1 | 1 | 1 | 1 | yes |
-| centre frequency, code 8, zero tuning | 80 to 120 MHz | 98.15 | 80.67 | 119.43 | yes |
-| trim reach, nearest code to 100 MHz at 27 °C | ≤ 2% | 1.81 | 0.59 | 1.60 | yes |
-| drift, −40 to 125 °C | ±4% | −6.04 | −5.61 | −6.49 | no |
-| supply change, 1.62 to 1.98 V | ±2% | 2.10 | 2.00 | 2.35 | no (tt, fast) |
-| tuning at +0.3 V | ≥ +25% | +36.6 | +43.3 | +28.9 | yes |
-| tuning at −0.3 V | ≤ −25% | −39.3 | −46.8 | −30.6 | yes |
+| centre frequency, code 8, zero tuning | 80 to 120 MHz | 96.98 | 81.05 | 118.30 | yes |
+| trim reach, nearest code to 100 MHz at 27 °C | ≤ 2% | 0.67 | 1.03 | 0.39 | yes |
+| drift, −40 to 125 °C | ±4% | −5.80 | −5.82 | −5.87 | no |
+| supply change, 1.62 to 1.98 V | ±2% | 1.02 | 0.70 | 1.41 | yes |
+| tuning at +0.3 V | ≥ +25% | +36.8 | +41.0 | +31.2 | yes |
+| tuning at −0.3 V | ≤ −25% | −39.1 | −46.7 | −31.0 | yes |
 | tuning monotonic | 1 | 1 | 1 | 1 | yes |
-| duty | 47 to 53% | 50.53 | 50.38 | 50.05 | yes |
-| duty, 20 mismatch samples at each corner | 47 to 53% | 50.42 to 51.71 | 48.31 to 52.40 | 48.57 to 51.65 | yes |
-| start-up, 1 µs after enable | ≤ 1% | 0.0072 | 0.0002 | 0.0105 | yes |
-| supply current | ≤ 2.5 mA | 1.248 | | | yes |
-| period jitter estimate from .noise (stretch) | ≤ 5 ps | 20.2 | 20.3 | 23.7 | stretch, not met |
-| reference loop phase margin (swing loop held open) | ≥ 60° | 92.6 | 91.9 | 98.6 | yes |
+| duty | 47 to 53% | 50.53 | 50.23 | 50.14 | yes |
+| duty, 20 mismatch samples at each corner | 47 to 53% | 50.57 to 51.77 | 47.97 to 52.11 | 48.51 to 51.44 | yes |
+| start-up, 1 µs after enable | ≤ 1% | 0.0033 | 0.0011 | 0.0062 | yes |
+| supply current | ≤ 2.5 mA | 1.247 | | | yes |
+| period jitter estimate from .noise (stretch) | ≤ 5 ps | 21.9 | 23.5 | 23.3 | stretch, not met |
+| reference loop phase margin (swing loop held open) | ≥ 60° | 93.1 | 92.8 | 97.5 | yes |
 | reference start-up | 1 | 1 | 1 | 1 | yes |
 | buffer start-up | 1 | 1 | 1 | 1 | yes |
-| model agreement, largest error over the tuning sweep | ≤ 3% | 1.40 | 1.31 | 2.40 | yes |
+| model agreement, largest error over the tuning sweep | ≤ 3% | 1.20 | 1.16 | 1.80 | yes |
+
+The drift at each temperature, from 27 °C (drift bench, the same run):
+
+| corner | −40 °C | 0 °C | 27 °C | 85 °C | 125 °C |
+| --- | --- | --- | --- | --- | --- |
+| tt | +2.19% | +1.13% | 97.02 MHz | −3.22% | −5.80% |
+| slow | +2.43% | +1.17% | 79.14 MHz | −3.21% | −5.82% |
+| fast | +2.06% | +1.13% | 125.78 MHz | −3.32% | −5.87% |
 
 The project's own rows, from the same run:
 
 | row | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- |
-| flip voltage against the reference's Vflip | ±2% | +3.04 | +1.70 | +1.53 |
-| the same at ±0.3 V tuning and codes 0 and 15, worst | ±2% | −50.0 | −40.2 | −69.0 |
-| drain swing | 0.28 to 0.45 V | 0.373 | 0.396 | 0.330 |
-| drain off level against vdd | ±10 mV | −5.9 | −5.0 | 0.0 |
-| clamp-gate settling | ≤ 300 ps | 388 | 342 | 523 |
-| balanced loop gain, codes 0/8/15, tuning ±0.3 V | ≥ 2 | 2.57 | 2.81 | 1.64 |
-| swing loop phase margin (reference loop closed) | ≥ 60° | 79.8 | 66.1 | 67.7 |
+| supply change at −40 °C, at the corner's process | ±2% | 0.57 | 0.70 | 0.47 |
+| supply change at 125 °C, at the corner's process | ±2% | 1.43 | 1.56 | 1.41 |
+| flip voltage against the reference's Vflip | ±2% | +1.87 | +1.24 | −0.64 |
+| the same at ±0.3 V tuning and codes 0 and 15, worst | ±2% | −51.4 | −42.4 | −66.2 |
+| drain swing | 0.28 to 0.45 V | 0.369 | 0.382 | 0.344 |
+| drain off level against vdd | ±10 mV | −5.6 | −4.0 | −0.5 |
+| clamp-gate settling | ≤ 300 ps | 394 | 346 | 506 |
+| balanced loop gain, codes 0/8/15, tuning ±0.3 V | ≥ 2 | 2.57 | no figure | 1.74 |
+| swing loop phase margin (reference loop closed) | ≥ 60° | 67.5 | 64.1 | 63.8 |
 | swing loop start-up (Vflip within 1% 1 µs after enable) | 1 | 1 | 1 | 1 |
-| replica swing at 27 °C | 0.28 to 0.45 V | 0.383 | 0.403 | 0.363 |
-| voltage across R against the replica's Vflip, −40 to 125 °C | ≤ 2% | 1.64 | 1.81 | 1.65 |
-| largest trim step, 16 codes at 27 °C | ≤ 4% | 3.94 | 3.94 | 3.97 |
-| frequency spread from mismatch, σ/mean of 20 samples | ≤ 0.02 | 0.035 | 0.036 | 0.037 |
-| start-up at −40, 27, 85 and 125 °C, worst | ≤ 1% | 0.0092 (125 °C) | 0.0092 (27 °C) | 0.018 (−40 °C) |
+| replica swing at 27 °C | 0.28 to 0.45 V | 0.378 | 0.394 | 0.362 |
+| voltage across R against the replica's Vflip, −40 to 125 °C | ≤ 2% | 1.64 | 1.84 | 1.65 |
+| largest trim step, 16 codes at 27 °C | ≤ 4% | 3.94 | 3.97 | 3.98 |
+| frequency spread from mismatch, σ/mean of 20 samples | ≤ 0.02 | 0.045 | 0.048 | 0.044 |
+| start-up at −40, 27, 85 and 125 °C, worst | ≤ 1% | 0.019 (−40 °C) | 0.012 (27 °C) | 0.011 (27 °C) |
 | tuning monotonic from −0.9 to +0.9 V, common mode 0.85 and 1.05 V | 1 | 1 | 1 | 1 |
-| steered fraction of the tuning tail at ±0.3 V, worst | ≥ 0.85 | | | 0.986 / −0.912 |
-| tuning tail headroom, worst | ≥ 0 mV | | 4.2 | |
+| steered fraction of the tuning tail at ±0.3 V, worst | ≥ 0.85 | 1.050 / −0.967 | 1.009 / −0.935 | 1.059 / −0.943 |
+| tuning tail headroom, worst | ≥ 0 mV | 42.8 | 11.9 | 70.6 |
 
-The rows not met are listed with their reasons in `signoff/pending`, and the attempts made on each are in `doc/design_notes.md`. Both planted faults of the circuits are caught: the reference without its start-up leg fails reference_startup, and the trim bus wired in reverse bit order fails model_agreement. The drawn core's own configuration (`signoff/hogback_core.toml`) ended SIGNOFF PASS in the same run: DRC, LVS and pex clean, the planted single-orientation Cx caught by LVS, and a core area of 7957 µm² (10411 µm² in the first drawing). Against the last run on the first drawing (commit 9a2aae1, Magic's netlist, Cx 17 µm) the centre frequency moved from 98.29 / 81.56 / 117.86 to 98.15 / 80.67 / 119.43 MHz and the trim reach from 1.68 / 0.20 / 1.47% to 1.81 / 0.59 / 1.60%, and the redraw took the drift from −6.90 / −6.40 / −7.37% to −6.04 / −5.61 / −6.49%, the flip against the reference from +5.27 / +3.45 / +4.37% to +3.04 / +1.70 / +1.53%, the clamp-gate settling from 458 / 409 / 606 to 388 / 342 / 523 ps, the largest trim step from 3.97 / 3.98 / 4.02% to 3.94 / 3.94 / 3.97% and the duty over mismatch from 48.26 to 53.17% to 48.31 to 52.40% (tt / slow / fast), so the duty over mismatch and the trim step are now met. Cx is 17.57 × 17.57 µm for each half, sized on the own extraction so that code 8 runs near 98 MHz at tt; the centre frequency keeps 0.67 MHz above 80 at slow and 0.57 MHz below 120 at fast.
+The rows not met are listed with their reasons in `signoff/pending`, and the attempts made on each are in `doc/design_notes.md`. At slow the balanced-core bench finds no balanced operating point at one of its nine code and tuning points, so it prints no figure there; that is listed under balanced_gain, whose fast figure misses the row anyway. Both planted faults of the circuits are caught: the reference without its start-up leg fails reference_startup, and the trim bus wired in reverse bit order fails model_agreement. The drawn core's own configuration (`signoff/hogback_core.toml`) ended SIGNOFF PASS in the same run: DRC, LVS and pex clean, the planted single-orientation Cx caught by LVS, and a core area of 7971 µm².
 
-In that run hogback_core ended SIGNOFF PASS, and hogback ended SIGNOFF FAIL only because two pending rows that the redraw closed (duty_mismatch and trim_step) were still listed, which signoff refuses ("nothing fails under the pending row"); every other failure was a pending row. Those rows were then removed from `signoff/pending`. The run took 19 min 10 s of wall time and 115 CPU minutes on 8 cores with an empty HOME, with 153 unit tests passing, inside the 185 CPU minutes that keep a 2-core machine inside CI's 120-minute limit. The clean-clone CI run of commit 3c66c34 (these documents, the pending rows and the extraction commands shared with `make mim-case`) gave the same figures, ended SIGNOFF OPEN for hogback and SIGNOFF PASS for hogback_core, and took 17 min 42 s of wall time and 107 CPU minutes. The last, on commit b274799 (the crossing record made again and two tests of `make mim-case` added), gave the same figures and verdicts in 17 min 33 s of wall time and 105 CPU minutes, with 155 unit tests passing. A run on commit a3997f8 (a test of `make mim-case` made stricter) gave the same again in 17 min 51 s and 107 CPU minutes.
+This is the first run with the reference and the tuning stage reworked for temperature and supply. The top cell now carries estimated wire loads between the blocks. The tuning stage's dump devices drain into a level that follows vdd. The swing target takes a PTAT share from the trip-current cell, and that cell's output device is cascoded, because its drain had followed vdd and carried the core's flip 1.4% against the replica's over the supply range. Against the clean-clone CI run of a3997f8, the last before these changes, the supply change went from 2.10 / 2.00 / 2.35% to 1.02 / 0.70 / 1.41% (tt / slow / fast), and the supply bench now also runs −40 and 125 °C at each corner's process, where it stays under 1.6%. The drift went from −6.04 / −5.61 / −6.49% to −5.80 / −5.82 / −5.87%, with the cold end at +2.1 to +2.4%. The flip against the reference went from +3.04 / +1.70 / +1.53% to +1.87 / +1.24 / −0.64%, now met. The tail headroom at slow went from 4.2 to 11.9 mV. The frequency spread from mismatch got worse, from 0.035 to 0.037 to 0.044 to 0.048 (see `signoff/pending`). Cx is 17.74 × 17.74 µm for each half, so the centre frequency keeps 1.3% above 80 MHz at slow and 1.4% below 120 MHz at fast.
 
-Outside CI, `make crossings` runs each block's short benches at the corner crossings and all 16 trim codes at the three corners; its record is `doc/crossings.md`, misses included. It was last made at commit 8e4fa58, on the redrawn core, and misses the same rows at the same crossings as on the first drawing, with the centre frequency at code 8 from 71.1 to 131.7 MHz.
+The run took 28 min 54 s of wall time and 139 CPU minutes on 8 cores with an empty HOME (a mismatch run of a scratch copy shared the machine for part of it), with 159 unit tests passing, inside the 185 CPU minutes that keep a 2-core machine inside CI's 120-minute limit. The clean-clone run of ad704c5, with the same circuits, gave the same figures and verdicts in 26 min 16 s and 128 CPU minutes. Between the two, the run of c336317 tried the trip-current cell's cascode gated from vbc, which let the balanced-core bench converge at slow but failed trim_step at fast (4.02%), so it was not kept (see the design notes).
+
+Outside CI, `make crossings` runs each block's short benches at the corner crossings and all 16 trim codes at the three corners; its record is `doc/crossings.md`, misses included. It was last made at commit 8e4fa58, before this run's changes to the reference, the tuning stage and Cx, and has not been made again on these circuits.
 
 ## Core layout and the netlist the rows use
 
 `layout/hogback_core.tcl` draws the core from the kit's device generators with explicit routes, reading every w, l and nf from `spice/hogback_core.spice`. Each side is one cluster beside the axis (timing capacitor, hold devices, sources, pair, clamps, the load and shift resistors in one array across the axis, the followers in one deep n-well across it), with the fast nets as metal3 spines next to the axis and only supplies and biases on the side trunks. The plot is `doc/hogback_core_layout.png` (`make layout-png`); the layout notes are in `doc/design_notes.md`.
 
-Every row that names hogback_core, and every whole-oscillator bench, uses `build/extracted_own/hogback_core.spice`, the project's own C-only extraction (`make extract`, signoff's `extracted` key), not Magic's netlist with the kit's technology. The kit's technology puts the MIM plane last in its plane order, so metal4 over metal3 under every MIM is extracted between the plates besides the device, about 4.5% of the MIM on top of its model value; in silicon the top plate lies between the two metals and carries that field itself. `make mim-case` shows it on one 17 × 17 µm MIM (run on the sources of commit 3c66c34): 26.25 fF between the plates besides the 588.2 fF device with the kit's technology, 2.10 fF with the project's copy (`layout/mim_tech.sh`), whose only change puts the MIM plane between metal3 and metal4. signoff matches that netlist against the schematic and requires at least half of Magic's capacitance. `make extract` makes both netlists from the same GDS and prints the wiring on each fast net, everything but the devices counted (as printed in the CI run of 930cb4e):
+Every row that names hogback_core, and every whole-oscillator bench, uses `build/extracted_own/hogback_core.spice`, the project's own C-only extraction (`make extract`, signoff's `extracted` key), not Magic's netlist with the kit's technology. The kit's technology puts the MIM plane last in its plane order, so metal4 over metal3 under every MIM is extracted between the plates besides the device, about 4.5% of the MIM on top of its model value; in silicon the top plate lies between the two metals and carries that field itself. `make mim-case` shows it on one 17 × 17 µm MIM (run on the sources of commit 3c66c34): 26.25 fF between the plates besides the 588.2 fF device with the kit's technology, 2.10 fF with the project's copy (`layout/mim_tech.sh`), whose only change puts the MIM plane between metal3 and metal4. signoff matches that netlist against the schematic and requires at least half of Magic's capacitance. `make extract` makes both netlists from the same GDS and prints the wiring on each fast net, everything but the devices counted (as printed in the CI run of a776cf7):
 
 | net | own extraction (signed off) | kit's technology | removed | budget |
 | --- | --- | --- | --- | --- |
 | outp / outn (drains) | 49.7 / 49.2 fF | 83.1 / 82.6 fF | 33.4 fF | 50 fF, within |
 | ga / gb (clamp gates) | 32.9 / 31.7 fF | 66.3 / 65.2 fF | 33.5 fF | 35 fF, within |
-| xa / xb (timing nodes) | 41.8 / 41.0 fF | 93.3 / 92.6 fF | 51.5 fF | |
+| xa / xb (timing nodes) | 42.0 / 41.2 fF | 94.5 / 93.8 fF | 52.5 fF | |
 | fa / fb (follower sources) | 18.4 / 18.4 fF | 18.4 / 18.4 fF | 0 | |
 
 ## Model and records

@@ -52,7 +52,7 @@ The precharge pulls vbl_amp up through xvu until xvd, an nfet like the loop sink
 
 **The loop amplifier's input common mode follows vdd.** Operating points at 1.62 and 1.98 V (before the cell cascode): the inputs (nr and s2) sit at 0.69 / 1.04 V at tt, 0.57 / 0.92 V at slow and 0.85 / 1.20 V at fast, and the input pair keeps at least 0.38 V from source to drain against a saturation voltage of at most 0.22 V. The amplifier's offset (nr against s2) moves 0.50 / 0.48 / 0.82 mV between the two supplies, under the 1 mV that would move Vflip by half a percent. The tail (xat) runs in its linear region at every corner (0.15 to 0.28 V against 0.29 to 0.41 V), carrying 13 to 16 µA instead of the 20 µA its ratio gives. It was left so, because its current sets the loop's crossover and the start-up margin. The systematic offset of 1.7 to 4.0 mV takes up most of the reference_holds_vflip row (1.6 to 1.8% against 2%).
 
-**The vbl precharge stays on at code 0 when hot.** At 125 °C and trim code 0 the swing loop holds vbl at 0.57 to 0.59 V, below the level where xvd takes lb low, so lb sits at 0.8 to 1.3 V, xvu pulls on vbl_amp against the loop, and the replica's Vflip ends 2.2% (tt) and 4.5% (slow) below its trend (dc sweeps of the reference alone, scratch). The first block had the same floor at code 0. The start-up depends on where the precharge stops, so the detector was not moved in this part. Listed in `signoff/pending`.
+**The vbl precharge stays on at code 0 when hot.** At 125 °C and trim code 0 the swing loop holds vbl at 0.57 to 0.59 V, below the level where xvd takes lb low, so lb sits at 0.8 to 1.3 V, xvu pulls on vbl_amp against the loop, and the replica's Vflip ends 2.2% (tt) and 4.5% (slow) below its trend (dc sweeps of the reference alone, scratch). The first block had the same floor at code 0. The start-up depends on where the precharge stops, so the detector has not been moved yet. Listed in `signoff/pending`.
 
 ## Tuning
 
@@ -63,6 +63,8 @@ The precharge pulls vbl_amp up through xvu until xvd, an nfet like the loop sink
 **Steered fraction fell with the trim code.** The steered current is set by (0.3 V − ΔVgs)/R and does not grow with the tail, so at code 15 the fraction was about 0.55, which the block bench missed because it ran mid trim only. Fix: the bench steps the trim range and the degeneration is 700 Ω (5.73 µm wide). The fraction is now 0.94 to 0.98 at ±0.3 V (tune_block, tt).
 
 **Frequency fell from +0.6 to +0.9 V at slow, 1.05 V common mode.** The vtune_p device sits in triode for most of the period, so its 0.7 pF of gate-channel capacitance loads the timing node. A MIM on vtune did not help. Fix: 40/0.5 steering devices, a quarter of the gate area. That still fell 1.3% from +0.6 to +0.9 V on the drawn core (104.8 against 106.2 MHz). lvt 20/0.25 devices halve the gate area again, and the top now rises at every step (105.32, 105.82, 106.16 and 106.31 MHz from +0.6 to +0.9 V, `signoff sim tune_cm105` at slow). 20/0.35 also met the top but left fast at +27.2% up-tuning. The cost is the tail headroom at slow, down from 37.9 to 4.2 mV (tune_block).
+
+**The split moved with vdd.** Each steering device drains from a timing node, which sits about 0.7 to 0.9 V under vdd, and its dump partner drained into vdd, so the two saw different Vds and drain-induced barrier lowering tilted the split as vdd moved. With the stage replaced by ideal sinks of its mean current the supply change at fast was 2.10% against 2.37%. Fix: the dump devices drain into a pfet_01v8_lvt diode from vdd (10/0.5), whose drop does not change with vdd because its body sits at its source, and they are 20% wider to keep the zero-input split. An nfet level follows vdd at only 0.9 V/V through the body effect. The degeneration went from 700 to 470 Ω, which took the slow tail headroom from 4.2 to 11.9 mV; 20 mV needed steering devices (30/0.25 or 20/0.35) that let the top of the tuning range fall from +0.8 to +0.9 V at slow. The diode's drop falls faster with temperature than the timing node, so the split favours the timing node when cold (see Temperature and supply).
 
 **Timing-node headroom at 1.62 V.** The vtune common mode is fixed while the timing node's low point follows vdd, so at 1.62 V the steering device keeps only tens of millivolts. Open (second review, case 3).
 
@@ -127,7 +129,7 @@ Every lever found so far that lifts the hot end also lowers the cold end, so the
 
 The supply change was separated first, at fast and always against 2.37%: with the reference on its own fixed 1.8 V supply the change was 3.64%, with the reference and the tuning stage on it 4.89%, and with ideal sinks carrying the tuning stage's mean current (67.3 µA) in its place 2.10%. So the tuning stage was a quarter of a point and the rest was the core's flip against the replica, which the fixed-supply runs do not separate because the replica then no longer follows the core. The core_flip deck at the two supplies found the cell.
 
-**Measured after, against the budget.** Extracted core, `signoff sim BENCH --corner C --samples 0`, one bench at one corner each, on the working tree of 2026-12-25 with all four changes (the README gives the clean-clone CI figures):
+**Measured after, against the budget.** Extracted core, from the clean-clone CI run of a776cf7 (drift, supply and vco benches; `signoff sim` runs of the same benches at one corner each on the working tree gave the same figures):
 
 | corner | drift at −40 °C | at 0 °C | 27 °C | at 85 °C | at 125 °C | supply change at the corner's temperature / −40 °C / 125 °C | centre frequency |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -157,6 +159,7 @@ Each row below is still missed in the run named in `signoff/pending`, which also
 2. R of res_high_po_1p41: 0.8% narrower than R as built. Not built.
 3. Cx sized on the extracted core (17 × 17 µm) so that code 8 sits on the trim window's centre: 98.3 / 81.6 / 117.9 MHz at tt / slow / fast, inside 80 to 120 MHz at the three corners, with 1.9% to spare at slow. The crossings still spread from 70.5 to 132.5 MHz (doc/crossings.md), and the smaller Cx costs duty over mismatch (below).
 4. Cx sized again on the redrawn core's own extraction (17.57 × 17.57 µm): 98.15 / 80.67 / 119.43 MHz (clean-clone CI run of 930cb4e), 0.67 MHz above 80 at slow and 0.57 MHz below 120 at fast. The crossings spread from 71.1 to 131.7 MHz (`make crossings` at 8e4fa58).
+5. Cx 17.74 µm after the reference and the tuning stage were changed for temperature and supply: 96.98 / 81.05 / 118.30 MHz (clean-clone CI run of a776cf7), 1.3% above 80 at slow and 1.4% below 120 at fast. The smaller supply change and the tuning stage's dump level took f(fast, 125 °C) / f(slow, −40 °C) from 1.480 to 1.460.
 
 **drift.** T = 4·R·Cx + 2·td, and the switching delay grows hot, more so on the drawn core (about 100 fF on each drain and 76 fF on each clamp gate). The schematic core gave −3.8% at tt and the extracted core −5.8% (`signoff sim drift` at tt, Cx at 18.5 µm).
 1. The ΔVgs cell for the replica's switching device (see the Core notes): the schematic core went to +0.2 / −3.6% at tt.
@@ -205,7 +208,7 @@ In the fast waveform the clamp gate moves 0.88 V per volt of the drain's step an
 
 **trim_step (met on the redrawn core, kept for the record).** See the trim notes. Three DAC versions were built and run: units switched off at the diode (5.7 / 8.8 / 6.1%), units and a master copy with legs of one width (3.92 / 3.94 / 3.95% in scratch runs before the Cx change), and the c legs at l = 6.17 µm (3.97 / 3.98 / 4.02% in the whole run with Cx at 17 µm). On the redrawn core the same DAC gives 3.94 / 3.94 / 3.97% (clean-clone CI run of 930cb4e); with 24 µm drain MIMs it gave 4.06 / 4.05 / 4.08% (see flip_tracks_reference).
 
-**frequency_mismatch.** 1. The first cut's 0.098 came down to 0.029 to 0.032 with larger loop-amplifier inputs, trip-current and bias devices, and R at 2.85 µm. 2. The 20/0.25 tuning devices and the smaller Cx took it to 0.035 to 0.036. 3. Swing-amplifier inputs at 16/4 instead of 4/1 (`signoff sim vco --samples 20` at tt on a scratch copy): 0.0346 against 0.0347, so their offset is not the source. The remaining sources are not separated yet.
+**frequency_mismatch.** 1. The first cut's 0.098 came down to 0.029 to 0.032 with larger loop-amplifier inputs, trip-current and bias devices, and R at 2.85 µm. 2. The 20/0.25 tuning devices and the smaller Cx took it to 0.035 to 0.036. 3. Swing-amplifier inputs at 16/4 instead of 4/1 (`signoff sim vco --samples 20` at tt on a scratch copy): 0.0346 against 0.0347, so their offset is not the source. 4. The reference and tuning-stage changes for temperature and supply took it to 0.045 / 0.048 / 0.044 (clean-clone CI run of a776cf7). Scratch runs of `signoff sim vco --corner slow --samples 20`, one block changed back at a time: the new tuning stage with the old reference 0.030, the old tuning stage with the new reference 0.050, the new reference without its PTAT share 0.045, and the present circuit with the trip-current cell's cascode taken out 0.036. So the cascode raised the share of the cell, whose current the frequency follows closely (the replica's switching step is set by it), and the cell's devices (8/1 and 32/1 lvt, 4/4 pfet mirror) are the next to size.
 
 **flip_tracks_reference_extremes.** The core's swing follows its own timing current and the replica's does not, so at ±0.3 V tuning the core's flip moves 40 to 70% from the replica's. 1. Tails at 1.43 times the timing current and 700 Ω degeneration (steered fraction above 0.9). 2. Steering devices 40/0.5. 3. Steering devices 20/0.25. None moves the figure, because the replica sees no tuning current by design. The tuning range (+30.3 / −32.0% at fast) is met.
 
