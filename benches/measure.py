@@ -310,8 +310,6 @@ def measure_supply(folder):
                "change_pct": change_pct(found["vdd_198"], found["vdd_162"]),
                "change_m40_pct": change_pct(found["vdd_198_m40"], found["vdd_162_m40"]),
                "change_125_pct": change_pct(found["vdd_198_125"], found["vdd_162_125"])}
-    figures["change_worst_pct"] = worst_from_centre(
-        [figures[key] for key in ("change_pct", "change_m40_pct", "change_125_pct")], 0.0)
     return figures, []
 
 

@@ -108,18 +108,6 @@ def test_supply_change_has_the_sign_of_the_rise(tmp_path):
     assert figures["change_125_pct"] == pytest.approx(2.0, abs=1e-4)
 
 
-@pytest.mark.parametrize("high, worst", [
-    ({"": 101e6, "_m40": 97e6, "_125": 102e6}, -3.0),
-    ({"": 101e6, "_m40": 102e6, "_125": 97e6}, -3.0),
-    ({"": 104e6, "_m40": 97.5e6, "_125": 101e6}, 4.0),
-])
-def test_supply_worst_is_the_largest_change_either_way(tmp_path, high, worst):
-    supply_runs(tmp_path, {"": 100e6, "_m40": 100e6, "_125": 100e6}, high)
-    code, figures, _ = run("supply", tmp_path)
-    assert code == 0
-    assert figures["change_worst_pct"] == pytest.approx(worst, abs=1e-4)
-
-
 def test_supply_run_at_the_wrong_voltage_fails(tmp_path):
     supply_runs(tmp_path, {"": 100e6, "_m40": 100e6, "_125": 100e6}, {"": 101e6, "_m40": 101e6, "_125": 101e6},
                 supply=1.8)
