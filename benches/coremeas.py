@@ -145,16 +145,36 @@ def injected_loop_gain(voltage_ratio, current_ratio):
     return (tv * ti - 1) / (tv + ti + 2)
 
 
-def measure_loop(folder):
-    frequency, v = read_columns(folder / "ref_loop_v.txt", ["tv_re", "tv_im"])
-    frequency_i, i = read_columns(folder / "ref_loop_i.txt", ["ti_re", "ti_im"])
+# trim codes at which both loops are opened: a part may be trimmed to any code
+LOOP_CODES = (0, 8, 15)
+
+
+def broken_loop(folder, prefix, code):
+    """Phase margin and crossover of the loop broken at one point, from the voltage and the
+    current injection runs prefix_v_CODE.txt and prefix_i_CODE.txt."""
+    frequency, v = read_columns(folder / f"{prefix}_v_{code}.txt", ["tv_re", "tv_im"])
+    frequency_i, i = read_columns(folder / f"{prefix}_i_{code}.txt", ["ti_re", "ti_im"])
     if len(frequency) != len(frequency_i) or not np.allclose(frequency, frequency_i, rtol=1e-9):
         raise MeasureError("the two injection runs do not share their frequencies")
     # i(vopen) runs from the gates to the amplifier, against the driver side's own current
     through = i["ti_re"] + 1j * i["ti_im"]
     gain = injected_loop_gain(v["tv_re"] + 1j * v["tv_im"], through / (1 - through))
-    margin, crossover = loop_margin(frequency, gain)
-    return {"phase_margin_deg": margin, "crossover_mhz": crossover / 1e6}
+    return loop_margin(frequency, gain)
+
+
+def loop_figures(folder, prefix):
+    """Each code's margin and crossover, and the worst margin over the codes."""
+    figures = {}
+    for code in LOOP_CODES:
+        margin, crossover = broken_loop(folder, prefix, code)
+        figures[f"margin_code{code}_deg"] = margin
+        figures[f"crossover_code{code}_mhz"] = crossover / 1e6
+    figures["phase_margin_deg"] = min(figures[f"margin_code{code}_deg"] for code in LOOP_CODES)
+    return figures
+
+
+def measure_loop(folder):
+    return loop_figures(folder, "ref_loop")
 
 
 # swing loop: enable at 50 ns, start-up judged 1 us later against the mean from 1.3 to 1.5 us
@@ -187,12 +207,11 @@ def loop_margin(frequency, gain):
 
 
 def measure_swing_loop(folder):
-    frequency, c = read_columns(folder / "swing_ac.txt", ["gain_re", "gain_im"])
-    margin, crossover = loop_margin(frequency, c["gain_re"] + 1j * c["gain_im"])
+    figures = loop_figures(folder, "swing_loop")
     time, start = read_columns(folder / "swing_start.txt", ["vflip"])
     error, final = settled_error(time, start["vflip"], *SWING_START)
-    return {"phase_margin_deg": margin, "crossover_mhz": crossover / 1e6, "start_error_pct": error,
-            "vflip_v": final, "starts": int(error < START_LIMIT_PCT)}
+    figures.update({"start_error_pct": error, "vflip_v": final, "starts": int(error < START_LIMIT_PCT)})
+    return figures
 
 
 def settled_error(time, values, instant, final_start, final_stop):

@@ -149,7 +149,7 @@ def test_short_temperature_sweep_fails(tmp_path):
 @pytest.mark.parametrize("content", ["", "frequency v(a)\n", "frequency tv_re tv_im\n1e3 0.7\n", "frequency tv_re tv_im\n1e3 0.7 x\n"])
 def test_garbled_files_fail_with_no_figure(tmp_path, capsys, content):
     loop_files(tmp_path, 1.0, 0.1)
-    (tmp_path / "ref_loop_v.txt").write_text(content)
+    (tmp_path / "ref_loop_v_8.txt").write_text(content)
     assert coremeas.main(["loop", "--folder", str(tmp_path)]) == 1
     assert "=" not in capsys.readouterr().out
 
@@ -229,9 +229,8 @@ def test_loop_margin_rejects_positive_feedback_and_a_gain_that_never_crosses():
 
 
 def swing_files(path, second=1e7, final=0.2, late=0.0):
-    frequency = np.logspace(3, 10, 281)
-    gain = two_pole_gain(frequency, 1000, 1e4, second)
-    write(path / "swing_ac.txt", {"frequency": frequency, "gain_re": gain.real, "gain_im": gain.imag}, first="frequency")
+    for code in coremeas.LOOP_CODES:
+        loop_files(path, 1e3, 1e6, second=second, prefix="swing_loop", code=code)
     time = np.arange(0, 1.5e-6 + 0.5e-9, 1e-9)
     vflip = np.where(time < 50e-9, 0.0, final * (1 - np.exp(-(time - 50e-9) / 100e-9)))
     vflip = vflip + np.where((time > 1.0e-6) & (time < 1.1e-6), late, 0.0)
@@ -241,7 +240,7 @@ def swing_files(path, second=1e7, final=0.2, late=0.0):
 def test_swing_loop_figures(tmp_path):
     swing_files(tmp_path)
     figures = coremeas.measure_swing_loop(tmp_path)
-    assert figures["phase_margin_deg"] == pytest.approx(expected_margin(1000, 1e4, 1e7)[0], abs=1.0)
+    assert figures["phase_margin_deg"] == pytest.approx(expected_margin(1000 / 1.001, 1e4, 1e7)[0], abs=1.0)
     assert figures["starts"] == 1
     assert figures["vflip_v"] == pytest.approx(0.2, rel=1e-3)
 
@@ -251,9 +250,9 @@ def test_swing_loop_late_start_does_not_start(tmp_path):
     assert coremeas.measure_swing_loop(tmp_path)["starts"] == 0
 
 
-def test_swing_loop_missing_ac_fails(tmp_path, capsys):
+def test_swing_loop_missing_current_run_fails(tmp_path, capsys):
     swing_files(tmp_path)
-    (tmp_path / "swing_ac.txt").unlink()
+    (tmp_path / "swing_loop_i_8.txt").unlink()
     assert coremeas.main(["swing_loop", "--folder", str(tmp_path)]) == 1
     assert "=" not in capsys.readouterr().out
 
@@ -282,18 +281,22 @@ def test_tracking_with_a_case_missing_fails(tmp_path, capsys):
     assert "=" not in capsys.readouterr().out
 
 
-def loop_files(path, driver, load, second=1e7, frequency=None):
+def loop_files(path, driver, load, second=1e7, frequency=None, prefix="ref_loop", code=None):
     """The two injection runs at a break between a driver of impedance driver and a load of
     impedance load (ohms, real), around a forward gain K: Tv = K + driver/load, and
-    Ti = (1 + K)*load/driver, while the loop gain is K*load/(driver + load)."""
+    Ti = (1 + K)*load/driver, while the loop gain is K*load/(driver + load). Without a code,
+    every code gets the same runs."""
     frequency = np.logspace(3, 10, 281) if frequency is None else frequency
     forward = two_pole_gain(frequency, 1000, 1e4, second)
     ratio = driver / load
     tv = forward + ratio
     ti = (1 + forward) / ratio
     through = ti / (1 + ti)
-    write(path / "ref_loop_v.txt", {"frequency": frequency, "tv_re": tv.real, "tv_im": tv.imag}, first="frequency")
-    write(path / "ref_loop_i.txt", {"frequency": frequency, "ti_re": through.real, "ti_im": through.imag}, first="frequency")
+    for each in coremeas.LOOP_CODES if code is None else [code]:
+        write(path / f"{prefix}_v_{each}.txt", {"frequency": frequency, "tv_re": tv.real, "tv_im": tv.imag},
+              first="frequency")
+        write(path / f"{prefix}_i_{each}.txt", {"frequency": frequency, "ti_re": through.real,
+                                                "ti_im": through.imag}, first="frequency")
     return forward / (1 + ratio)
 
 
@@ -304,7 +307,7 @@ def test_loop_recovers_the_loaded_gain_from_both_injections(tmp_path, driver, lo
     figures = coremeas.measure_loop(tmp_path)
     want_margin, want_crossover = coremeas.loop_margin(frequency, loaded)
     assert figures["phase_margin_deg"] == pytest.approx(want_margin, abs=0.1)
-    assert figures["crossover_mhz"] == pytest.approx(want_crossover / 1e6, rel=1e-3)
+    assert figures["crossover_code8_mhz"] == pytest.approx(want_crossover / 1e6, rel=1e-3)
 
 
 def test_loop_is_not_read_from_the_voltage_ratio_alone(tmp_path):
@@ -313,21 +316,35 @@ def test_loop_is_not_read_from_the_voltage_ratio_alone(tmp_path):
     loaded = loop_files(tmp_path, 3e4, 1e5, frequency=frequency)
     want = coremeas.loop_margin(frequency, loaded)[1] / 1e6
     voltage_only = coremeas.loop_margin(frequency, two_pole_gain(frequency, 1000, 1e4, 1e7) + 0.3)[1] / 1e6
-    assert coremeas.measure_loop(tmp_path)["crossover_mhz"] == pytest.approx(want, rel=1e-3)
+    assert coremeas.measure_loop(tmp_path)["crossover_code0_mhz"] == pytest.approx(want, rel=1e-3)
     assert abs(voltage_only / want - 1) > 0.1
+
+
+@pytest.mark.parametrize("low_code, prefix", [(0, "ref_loop"), (15, "ref_loop"), (0, "swing_loop"), (15, "swing_loop")])
+def test_loop_margin_is_the_worst_code(tmp_path, low_code, prefix):
+    # one code with its second pole at 3 MHz (about 20 deg), the others at 100 MHz (about 90 deg)
+    for code in coremeas.LOOP_CODES:
+        loop_files(tmp_path, 1e3, 1e6, second=3e6 if code == low_code else 1e8, prefix=prefix, code=code)
+    figures = coremeas.loop_figures(tmp_path, prefix)
+    low = figures[f"margin_code{low_code}_deg"]
+    assert low == pytest.approx(expected_margin(1000 / 1.001, 1e4, 3e6)[0], abs=1.0)
+    assert figures["phase_margin_deg"] == low
+    assert all(figures[f"margin_code{code}_deg"] > low + 50 for code in coremeas.LOOP_CODES if code != low_code)
 
 
 def test_loop_runs_on_different_frequencies_fail(tmp_path):
     loop_files(tmp_path, 1e3, 1e6)
     frequency = np.logspace(3, 9, 281)
     other = two_pole_gain(frequency, 1000, 1e4, 1e7)
-    write(tmp_path / "ref_loop_i.txt", {"frequency": frequency, "ti_re": other.real, "ti_im": other.imag}, first="frequency")
+    write(tmp_path / "ref_loop_i_8.txt", {"frequency": frequency, "ti_re": other.real, "ti_im": other.imag},
+          first="frequency")
     with pytest.raises(coremeas.MeasureError):
         coremeas.measure_loop(tmp_path)
 
 
-def test_loop_missing_current_run_fails(tmp_path, capsys):
+@pytest.mark.parametrize("missing", ["ref_loop_i_8.txt", "ref_loop_v_15.txt", "ref_loop_v_0.txt"])
+def test_loop_missing_run_fails(tmp_path, capsys, missing):
     loop_files(tmp_path, 1e3, 1e6)
-    (tmp_path / "ref_loop_i.txt").unlink()
+    (tmp_path / missing).unlink()
     assert coremeas.main(["loop", "--folder", str(tmp_path)]) == 1
     assert "=" not in capsys.readouterr().out
