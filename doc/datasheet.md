@@ -66,7 +66,7 @@ The sign-off corners are:
 
 ## Electrical characteristics
 
-The figures come from the clean-clone CI run of commit a776cf7 (2026-12-25), the first with the reference and the tuning stage reworked for temperature and supply, which runs `signoff run` whole on signoff/hogback.toml and signoff/hogback_core.toml. "Extracted core" means a whole-oscillator testbench with hogback_core extracted from its layout (the project's own C-only extraction, with the MIM plane between metal3 and metal4; see the README) and the other blocks as schematics. A block testbench simulates its block alone as a schematic. Min and max are taken over the three corners, with the corner that gives them, and typ is the tt figure. A figure of 1 is a pass at that corner. For rows judged over fixed-seed mismatch samples, typ gives the range of the 20 tt samples.
+The figures come from the clean-clone CI run of commit a776cf7 (2026-12-25), the first with the reference and the tuning stage reworked for temperature and supply, which runs `signoff run` whole on signoff/hogback.toml and signoff/hogback_core.toml. The two loop margins come from the clean-clone CI run of commit 0c42cf5, whose benches open each loop with the other running; it gave the same figures for every other row. "Extracted core" means a whole-oscillator testbench with hogback_core extracted from its layout (the project's own C-only extraction, with the MIM plane between metal3 and metal4; see the README) and the other blocks as schematics. A block testbench simulates its block alone as a schematic. Min and max are taken over the three corners, with the corner that gives them, and typ is the tt figure. A figure of 1 is a pass at that corner. For rows judged over fixed-seed mismatch samples, typ gives the range of the 20 tt samples.
 
 ### Specification rows
 
@@ -86,7 +86,7 @@ The figures come from the clean-clone CI run of commit a776cf7 (2026-12-25), the
 | start-up | frequency 1 µs after en rises, against the settled frequency | 0.0011% (slow) | 0.0033% | 0.0062% (fast) | ≤ 1% | yes | CI run of a776cf7, extracted core |
 | supply current | running, both clocks loaded, tt only | | 1.247 mA | | ≤ 2.5 mA | yes | CI run of a776cf7, extracted core |
 | period jitter, stretch goal | estimate from .noise of the sources and of the pair at its switching point, referred through the ramp slope | 21.9 ps (tt) | 21.9 ps | 23.5 ps (slow) | ≤ 5 ps rms | no, stretch | CI run of a776cf7, extracted core |
-| reference loop phase margin | swing loop held open | 92.8° (slow) | 93.1° | 97.5° (fast) | ≥ 60° | yes | CI run of a776cf7, reference schematic |
+| reference loop phase margin | swing loop running, worst of codes 0, 8 and 15 | 28.5° (slow) | 38.8° | 52.7° (fast) | ≥ 60° | no | CI run of 0c42cf5, reference schematic |
 | reference start-up | after enable and after a slow supply ramp | 1 | 1 | 1 | 1 | yes | CI run of a776cf7, reference schematic |
 | buffer start-up | from power-up with either input state | 1 | 1 | 1 | 1 | yes | CI run of a776cf7, buffer schematic |
 | model agreement | largest frequency error of the model over −0.3 to +0.3 V of tuning in 50 mV steps, code 8 | 1.16% (slow) | 1.20% | 1.80% (fast) | ≤ 3% | yes | CI run of a776cf7, model against the extracted core |
@@ -105,7 +105,7 @@ The jitter figure is an estimate. ngspice has no periodic noise analysis and its
 | drain off level | against vdd | −5.6 mV (tt) | −5.6 mV | −0.5 mV (fast) | ±10 mV | yes | CI run of a776cf7, extracted core |
 | clamp-gate settling | within 10 mV after a drain step | 346 ps (slow) | 394 ps | 506 ps (fast) | ≤ 300 ps | no | CI run of a776cf7, extracted core |
 | balanced loop gain | codes 0, 8 and 15, tuning −0.3, 0 and +0.3 V, worst | 1.74 (fast) | 2.57 | 2.57 (tt), no figure at slow | ≥ 2 | no (fast) | CI run of a776cf7, extracted core |
-| swing loop phase margin | reference loop closed | 63.8° (fast) | 67.5° | 67.5° (tt) | ≥ 60° | yes | CI run of a776cf7, reference schematic |
+| swing loop phase margin | voltage and current injection, reference loop running, worst of codes 0, 8 and 15 | 42.5° (slow) | 51.6° | 51.6° (tt) | ≥ 60° | no | CI run of 0c42cf5, reference schematic |
 | swing loop start-up | replica's Vflip within 1% of final 1 µs after enable | 1 | 1 | 1 | 1 | yes | CI run of a776cf7, reference schematic |
 | replica swing | at 27 °C | 0.362 V (fast) | 0.378 V | 0.394 V (slow) | 0.28 to 0.45 V | yes | CI run of a776cf7, reference schematic |
 | reference holds Vflip | voltage across R against the replica's Vflip, −40 to 125 °C | 1.64% (tt) | 1.64% | 1.84% (slow) | ≤ 2% | yes | CI run of a776cf7, reference schematic |
@@ -144,12 +144,14 @@ The drawn core's own configuration (signoff/hogback_core.toml) ended SIGNOFF PAS
 
 ### Rows not met
 
-Each unmet row is printed with its figure from the CI run of a776cf7 and the reason recorded in signoff/pending. The attempts on each are in doc/design_notes.md.
+Each unmet row is printed with its figure from the CI run of a776cf7 (the two loop margins from that of 0c42cf5) and the reason recorded in signoff/pending. The attempts on each are in doc/design_notes.md.
 
 | Row | Figure | Reason |
 | --- | --- | --- |
 | drift | −5.87% at fast (−5.80 tt, −5.82 slow) at 125 °C, +2.06 to +2.43% at −40 °C | The switching delay grows when hot. A PTAT share in the swing target gained about a point at 125 °C; a flatter target cost the swing loop its phase margin at slow and the reference its start-up at fast, and the tuning stage's dump level gives up about a point at 125 °C. The centre row leaves room: the corner ratio is 1.460. |
 | flip against the replica at the extremes | −66.2% at fast, −0.3 V tuning (−51.4 tt, −42.4 slow) | The core's swing follows its own timing current and the replica's does not. Codes 0 and 15 track within 6%, and the tuning range is met. |
+| reference loop phase margin | 28.5° at slow, code 15 (38.8° tt, 52.7° fast), with the swing loop running | The two loops cross over in the same band, and each sits inside the other. A current-mode swing-loop output put both margins above 60°, but its start-up then needed a boost that lasts past the benches' measurement windows, so it was not built (design notes). |
+| swing loop phase margin | 42.5° at slow, code 15 (51.6° tt, 50.7° fast), by voltage and current injection | As for the reference loop. |
 | clamp-gate settling | 506 ps at fast (394 tt, 346 slow) | The gate follows its drain, and the drain's own edge sets the time. Halving the clamps gave 481 ps; the follower's size and current did not matter. |
 | balanced loop gain | 1.74 at fast, code 0 and −0.3 V tuning (2.57 tt); no figure at slow | Clamp L 0.5 with longer loads reaches 1.86 on the schematic core. At slow the bench finds no balanced operating point at one of its nine points since the trip-current cell was cascoded. |
 | frequency spread from mismatch | 0.0479 at slow (0.0449 tt, 0.0438 fast) | Worse than 0.035 to 0.037 before this run's changes. At slow the new tuning stage alone gives 0.030, and the present circuit without the trip-current cell's cascode 0.036, so the cascode raised the cell's share. The cell's devices are not resized yet. |

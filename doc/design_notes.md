@@ -34,7 +34,30 @@ Failures met while designing the blocks, each with its cause and the fix. Figure
 
 **Reference 1.5 to 4% short of its current 300 ns after enable.** The long pfet mirrors slowed the positive-feedback path, and the start-up comparator read the slow vbn line, so the injector overshot to 4.6 times the final current. Fix: comparator on a copy of the master, mirrors at L = 6 rather than 8.
 
-**The reference's phase margin could not be read from a step.** The bench read the margin from the overshoot of vg after a 1 µA step into R. With the swing loop's integrator in the path the response decays to zero and the figure came out at −69°. The loop amplifier now drives its own port (vg_amp) and the bench (`ref_loop`) opens the loop there by a voltage and a current injection, combined as in Tian's method, with vbl held open in ac. Opened at vg with the swing loop closed, the return ratio was 50.5 / 36.8 / 65.6° (tt / slow / fast), but that mixes two loops. The characteristic equation factors into the reference loop with the swing loop open and the swing loop with the reference loop closed, so each is judged at its own break. Opening at the amplifier's R input instead gave a band-pass return ratio below 1 at dc, because the swing loop overrides the master there.
+**The reference's phase margin could not be read from a step.** The bench read the margin from the overshoot of vg after a 1 µA step into R. With the swing loop's integrator in the path the response decays to zero and the figure came out at −69°. The loop amplifier now drives its own port (vg_amp) and the bench (`ref_loop`) opens the loop there by a voltage and a current injection, combined as in Tian's method. Opening at the amplifier's R input instead gave a band-pass return ratio below 1 at dc, because the swing loop overrides the master there. The bench first held the swing loop open in ac; the next note says why that was wrong.
+
+**The two loops crossed over in one band.** The benches judged the reference loop with the swing loop held open in ac (93.1 / 92.8 / 97.5°, tt / slow / fast) and the swing loop by a voltage injection alone (67.5 / 64.1 / 63.8°). Broken at vg with the swing loop running, and at vbl by voltage and current injection, the same circuit gave 38.8 / 28.5 / 52.7° and 51.6 / 42.5 / 50.7° (worst of codes 0, 8 and 15; CI run of 0c42cf5, reference schematic), with the reference loop crossing at 10.6 to 34 MHz. The swing loop senses the swing only through the master current, so it runs inside the reference loop, and the reference loop's target copies (xta, xtb on vg) run through the swing loop. With X the gain around both (vg, target, swing amplifier, vbl, replica, s2, loop amplifier) and T the reference loop's own gain, the reference loop's return ratio with the swing loop running is T + X and the swing loop's is X/(1 + T). X carries both integrators, so T + X keeps its margin only where the swing loop's own return ratio is well under 1 at the reference loop's crossover: the two crossovers must sit about five times apart. The swing loop crossed at 4.6 to 27 MHz, and its gain followed the shifter sink's gm, which is 2.8 times larger at slow (53 µA) than at fast (15 µA), so no single integrator set it five times under the reference loop at every corner.
+
+Tried, each on a scratch copy with the reference alone (`signoff sim`, benches ref_loop, swing_loop and ref_start at tt / slow / fast; margins the worst of the three codes; start-up as the reference's error 300 ns after enable):
+
+| change | reference loop (°) | swing loop (°) | error at 300 ns (%) |
+| --- | --- | --- | --- |
+| none (as in the CI run of 0c42cf5) | 38.8 / 28.5 / 52.7 | 51.6 / 42.5 / 50.7 | 0.20 / 0.02 / 0.30 |
+| integrator 40 × 40 µm, zero resistor l = 2 | 66.0 / 61.3 / 77.2 | 64.2 / 71.9 / 55.7 | 4.4 / 41.8 / 10.2 |
+| integrator 40 × 40 µm, zero resistor l = 5 | 61.4 / 51.3 / 75.8 | 79.0 / 87.3 / 64.1 | 7.8 / 40.3 / 10.0 |
+| current-mode output, pfet converter from vdd, integrator 34 × 34 µm | 72.2 / 69.3 / 85.5 | 74.0 / 84.0 / 83.4 | 16.8 / 48.2 / 2.4 |
+| the same with 12 kΩ in the converter, a 22 × 22 µm integrator and both amplifiers' tails doubled | 43.9 / 43.7 / 61.9 | 54.2 / 60.8 / 89.2 | 1.75 / 0.51 / 1.24 |
+| current-mode output, lvt nfet converter, integrator 24 × 24 µm | 66.0 / 65.6 / 71.6 | 66.6 / 77.4 / 49.6 | 0.02 / 32.9 / 4.7 |
+| and a start-up boost pair (integrator 34 × 34 µm) | 68.9 / 67.5 / 76.1 | 82.1 / 93.1 / 64.6 | 4.5 / 8.3 / 4.0 |
+| and the start-up detector on the base line | 65.1 / 63.5 / 73.3 | 84.2 / 95.0 / 68.0 | 1.26 / 2.02 / 1.70 |
+| and the boost held longer (timer 22 × 22 µm) | 65.1 / 63.5 / 73.3 | 84.2 / 95.0 / 68.0 | 0.91 / 0.20 / 1.64 |
+| and the amplifier's mirror at l = 6, the detector at twice xdn | 65.9 / 64.2 / 73.8 | 83.3 / 94.2 / 65.7 | 0.86 / 0.04 / 1.73 |
+| and the diode at half xrll, integrator 28 × 28 µm | 65.2 / 64.5 / 71.9 | 77.1 / 87.3 / 61.5 | 0.49 / 0.45 / 0.93 |
+| and the amplifier's inputs at l = 2, integrator 32 × 32 µm | 66.1 / 64.4 / 73.8 | 79.3 / 88.9 / 64.1 | 0.53 / 0.28 / 0.78 |
+
+The pfet converter from vdd put its input at vdd less a Vsg and the degeneration drop, 0.5 V above the amplifier's reach at fast, so the loop there settled with the replica's Vflip at 0.118 V instead of 0.163 V; the ac margins of that row hide it. The later rows make the swing loop's output a current: the integrator's voltage vi sets the current of an lvt nfet degenerated by 30 kΩ, a pfet mirror feeds it into a diode at vbl, and xrll runs at a fixed multiple of the converter's current. The converter's gain, about 1/(30 kΩ + 1/gm), moves 1.2:1 where the sink's gm moved 2.8:1, so the swing loop crosses at 2.0 to 3.9 MHz at every corner and code, five times under the reference loop, and both margins clear 60°. At that speed the swing loop cannot bring the replica back within 300 ns after the reference's own start-up has disturbed it. The boost rows add an undegenerated input pair with its own tail, on while a timer node charges from a unit of p1, and move the start-up detector to the base line (vbn), so that the injector holds until p1 and the lines are up (released on the master, the reference fell to a third of its current while the replica's sink was still rising, and the swing loop spent 200 ns undoing what it had done meanwhile).
+
+The last row, with the precharge detector at half xrll (4/1), was not kept. A clean `signoff run` of a scratch copy with it (extracted core, all three corners) gave both loops' margins at 66.1 / 64.4 / 73.8° and 79.2 / 88.8 / 64.1°, the reference within 0.53 / 0.26 / 0.80% at 300 ns, the drift at −5.18 / −5.28 / −5.41%, the supply change at 0.69 / 0.12 / 1.98% and the frequency spread from mismatch at 0.032 / 0.034 / 0.033 (tt / slow / fast), but it missed the trim-step row at tt and fast (4.02 and 4.14%, against 3.94 and 3.98% now), and two more things ruled it out. The boost lasts until the timer reaches vdd − 0.5 V, 0.75 to 0.8 µs after enable, and the whole-oscillator benches measure from 0.45 to 0.7 µs: a copy of the vco bench measuring from 1.35 to 1.6 µs gave 97.02 / 80.96 / 118.55 MHz against 96.38 / 80.84 / 118.17 MHz in the usual window, so every whole-oscillator figure would have been taken 0.15 to 0.66% away from the settled state. At balance the boost pair adds no current in principle, but it and the main pair share one mirror at different ratios of offset to gm, so turning it off moves the master current by −0.36% (fast) to +0.03% (slow) in the reference alone. And the balanced-core bench's operating points at slow fell to ngspice's transient fallback and ran into signoff's 30-minute time-out (a transient fallback of 2 ns instead of 10 µs, `optran 1 1 1 100p 2n 0` in the deck, ends it in 30 s with no slow figure, as now). Shorter boosts (timer 12 × 12 and 14 × 14 µm, off 0.2 to 0.3 µs after enable) missed 1% at 300 ns at slow (1.6 to 13%) or left the reference 0.3 to 1.1% off at 450 ns. A boost pair degenerated to the main pair's linear range, alone or with its own mirror, still moved the master current 0.3 to 1.8% while it ran. Without the boost, integrators of 22 to 32 µm and zero resistors of l = 12 to 20 gave either the swing loop under 60° at fast (48.9 to 59.0°) or the start-up over 1% at slow and fast (1.03 to 19.3%). A PTAT tail on the loop amplifier (from the ΔVgs cell) sped the reference loop up and cost its start-up (7.8 to 21% at slow). So the rows stay open. What is left to try: a slew boost that acts on the error (adaptive biasing of the swing amplifier's tail, which adds nothing at balance) instead of on a timer; or a swing loop that senses the replica's Vflip directly against a target voltage, so that it no longer runs through the reference loop and the two can both be fast.
 
 **Reference 16 to 50% off its current 300 ns after enable.** After enable vbl must climb from 0 V to 0.64 V (hot) to 0.84 V (cold) before the swing loop acts, and the master current overshot by up to 63% meanwhile. The swing amplifier's output current is set by its input swing over the degeneration (about 9 µA), not by its tail. These were tried, with the enable error at tt / slow / fast (`ref_start`, scratch copies of the reference):
 
@@ -52,7 +75,7 @@ The precharge pulls vbl_amp up through xvu until xvd, an nfet like the loop sink
 
 **The loop amplifier's input common mode follows vdd.** Operating points at 1.62 and 1.98 V (before the cell cascode): the inputs (nr and s2) sit at 0.69 / 1.04 V at tt, 0.57 / 0.92 V at slow and 0.85 / 1.20 V at fast, and the input pair keeps at least 0.38 V from source to drain against a saturation voltage of at most 0.22 V. The amplifier's offset (nr against s2) moves 0.50 / 0.48 / 0.82 mV between the two supplies, under the 1 mV that would move Vflip by half a percent. The tail (xat) runs in its linear region at every corner (0.15 to 0.28 V against 0.29 to 0.41 V), carrying 13 to 16 µA instead of the 20 µA its ratio gives. It was left so, because its current sets the loop's crossover and the start-up margin. The systematic offset of 1.7 to 4.0 mV takes up most of the reference_holds_vflip row (1.6 to 1.8% against 2%).
 
-**The vbl precharge stays on at code 0 when hot.** At 125 °C and trim code 0 the swing loop holds vbl at 0.57 to 0.59 V, below the level where xvd takes lb low, so lb sits at 0.8 to 1.3 V, xvu pulls on vbl_amp against the loop, and the replica's Vflip ends 2.2% (tt) and 4.5% (slow) below its trend (dc sweeps of the reference alone, scratch). The first block had the same floor at code 0. The start-up depends on where the precharge stops, so the detector has not been moved yet. Listed in `signoff/pending`.
+**The vbl precharge stays on at code 0 when hot.** At 125 °C and trim code 0 the swing loop holds vbl at 0.57 to 0.59 V, below the level where xvd takes lb low, so lb sits at 0.8 to 1.3 V, xvu pulls on vbl_amp against the loop, and the replica's Vflip ends 2.2% (tt) and 4.5% (slow) below its trend (dc sweeps of the reference alone, scratch). The first block had the same floor at code 0. The start-up depends on where the precharge stops, so the detector has not been moved yet. In the current-mode candidate of the note on the two loops, with the detector at half xrll (4/1) pulling vi, operating points of the reference alone at code 0 and 125 °C (scratch, tt / slow / fast processes) put lb at 0.05 / 0.82 / 0.04 V and the replica's Vflip at 174.3 / 184.4 / 162.2 mV, where the present circuit gives 169.7 / 173.0 / 162.4 mV with lb at 1.24 / 1.33 / 0.13 V. Listed in `signoff/pending`.
 
 ## Tuning
 
@@ -92,9 +115,7 @@ The precharge pulls vbl_amp up through xvu until xvd, an nfet like the loop sink
 
 **The 16-code table stepped 9% at code 3 to 4.** The second stage's legs were not binary against the first stage's. Fix: the first stage is the ratio copy into a diode of 28.5 units less n (trim0 and trim1 switch one and two units off), so the lines scale as 1/(28.5 − n) in steps of 3.6 to 3.9%, and the second stage has legs of 0.161, 0.348 and 0.056 (trim2 and trim3 in series for the last) for 1.161^m. The whole range is 1.75.
 
-
 **Trim steps of 5.7 to 8.8% in the bench.** Three causes were found. The bench read each code at 350 to 450 ns while the reference was still settling (at slow the frequency was still 7 to 15% off). The source switches of stage 1 dropped 5 to 10 mV and degenerated their units, so the trim1 unit acted as 1.75 units. Stage 2's legs had different widths, and the model's threshold shift at a corner depends on the width, so the trim2 leg gave 0.1559 / 0.1592 / 0.1620 of the base leg at slow / tt / fast. The frequency also follows the current as about I^1.02 at code 0 and I^1.08 at code 15. Fix: stage 1 removes one diode unit (trim0) and adds a degenerated copy of the master (trim1) in equal steps, every switch sits in its leg's drain, every stage-2 leg is built from one unit width, sized by length, and the group steps are shaped against the core's law. The bench now reads 550 to 650 ns, because at 350 to 450 ns the lines still moved the frequency by 0.3%. Largest step 3.92 / 3.94 / 3.95% at tt / slow / fast, range 1.74 at tt (`signoff sim trim`, extracted core, before the Cx change). The margin to 4% is small, and the range is near 1.74:1 rather than the planned 1.77:1.
-
 
 ## Temperature and supply
 
@@ -209,6 +230,8 @@ In the fast waveform the clamp gate moves 0.88 V per volt of the drain's step an
 **trim_step (met on the redrawn core, kept for the record).** See the trim notes. Three DAC versions were built and run: units switched off at the diode (5.7 / 8.8 / 6.1%), units and a master copy with legs of one width (3.92 / 3.94 / 3.95% in scratch runs before the Cx change), and the c legs at l = 6.17 µm (3.97 / 3.98 / 4.02% in the whole run with Cx at 17 µm). On the redrawn core the same DAC gives 3.94 / 3.94 / 3.97% (clean-clone CI run of 930cb4e); with 24 µm drain MIMs it gave 4.06 / 4.05 / 4.08% (see flip_tracks_reference).
 
 **frequency_mismatch.** 1. The first cut's 0.098 came down to 0.029 to 0.032 with larger loop-amplifier inputs, trip-current and bias devices, and R at 2.85 µm. 2. The 20/0.25 tuning devices and the smaller Cx took it to 0.035 to 0.036. 3. Swing-amplifier inputs at 16/4 instead of 4/1 (`signoff sim vco --samples 20` at tt on a scratch copy): 0.0346 against 0.0347, so their offset is not the source. 4. The reference and tuning-stage changes for temperature and supply took it to 0.045 / 0.048 / 0.044 (clean-clone CI run of a776cf7). Scratch runs of `signoff sim vco --corner slow --samples 20`, one block changed back at a time: the new tuning stage with the old reference 0.030, the old tuning stage with the new reference 0.050, the new reference without its PTAT share 0.045, and the present circuit with the trip-current cell's cascode taken out 0.036. So the cascode raised the share of the cell, whose current the frequency follows closely (the replica's switching step is set by it), and the cell's devices (8/1 and 32/1 lvt, 4/4 pfet mirror) are the next to size.
+
+**reference_stability and swing_loop_stability.** Both fail since the benches open each loop with the other running (38.8 / 28.5 / 52.7° and 51.6 / 42.5 / 50.7°, CI run of 0c42cf5). The cause and the eleven attempts are under Reference (The two loops crossed over in one band).
 
 **flip_tracks_reference_extremes.** The core's swing follows its own timing current and the replica's does not, so at ±0.3 V tuning the core's flip moves 40 to 70% from the replica's. 1. Tails at 1.43 times the timing current and 700 Ω degeneration (steered fraction above 0.9). 2. Steering devices 40/0.5. 3. Steering devices 20/0.25. None moves the figure, because the replica sees no tuning current by design. The tuning range (+30.3 / −32.0% at fast) is met.
 
