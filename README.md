@@ -68,7 +68,7 @@ The project's own rows, from the same run:
 | steered fraction of the tuning tail at ±0.3 V, worst | ≥ 0.85 | 1.050 / −0.967 | 1.009 / −0.935 | 1.059 / −0.943 |
 | tuning tail headroom, worst | ≥ 0 mV | 42.8 | 11.9 | 70.6 |
 
-The rows not met are listed with their reasons in `signoff/pending`, and the attempts made on each are in `doc/design_notes.md`. At slow the balanced-core bench finds no balanced operating point at one of its nine code and tuning points, so it prints no figure there; that is listed under balanced_gain, whose fast figure misses the row anyway. Both planted faults of the circuits are caught: the reference without its start-up leg fails reference_startup, and the trim bus wired in reverse bit order fails model_agreement. The drawn core's own configuration (`signoff/hogback_core.toml`) ended SIGNOFF PASS in the same run: DRC, LVS and pex clean, the planted single-orientation Cx caught by LVS, and a core area of 7971 µm².
+The rows not met are listed with their reasons in `signoff/pending`, and the attempts made on each are in `doc/design_notes.md`. At slow the balanced-core bench finds no balanced operating point at five of its nine code and tuning points (code 0 at each tuning, code 8 at zero tuning, code 15 at +0.3 V; clean-clone CI run of 5e96613), so it prints no figure there; that is listed under balanced_gain, whose fast figure misses the row anyway. Both planted faults of the circuits are caught: the reference without its start-up leg fails reference_startup, and the trim bus wired in reverse bit order fails model_agreement. The drawn core's own configuration (`signoff/hogback_core.toml`) ended SIGNOFF PASS in the same run: DRC, LVS and pex clean, the planted single-orientation Cx caught by LVS, and a core area of 7971 µm².
 
 This is the first run with the reference and the tuning stage reworked for temperature and supply. The top cell now carries estimated wire loads between the blocks. The tuning stage's dump devices drain into a level that follows vdd. The swing target takes a PTAT share from the trip-current cell, and that cell's output device is cascoded, because its drain had followed vdd and carried the core's flip 1.4% against the replica's over the supply range. Against the clean-clone CI run of a3997f8, the last before these changes, the supply change went from 2.10 / 2.00 / 2.35% to 1.02 / 0.70 / 1.41% (tt / slow / fast), and the supply bench now also runs −40 and 125 °C at each corner's process, where it stays under 1.6%. The drift went from −6.04 / −5.61 / −6.49% to −5.80 / −5.82 / −5.87%, with the cold end at +2.1 to +2.4%. The flip against the reference went from +3.04 / +1.70 / +1.53% to +1.87 / +1.24 / −0.64%, now met. The tail headroom at slow went from 4.2 to 11.9 mV. The frequency spread from mismatch got worse, from 0.035 to 0.037 to 0.044 to 0.048 (see `signoff/pending`). Cx is 17.74 × 17.74 µm for each half, so the centre frequency keeps 1.3% above 80 MHz at slow and 1.4% below 120 MHz at fast.
 

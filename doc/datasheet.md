@@ -153,7 +153,7 @@ Each unmet row is printed with its figure from the CI run of a776cf7 (the two lo
 | reference loop phase margin | 28.5° at slow, code 15 (38.8° tt, 52.7° fast), with the swing loop running | The two loops cross over in the same band, and each sits inside the other. A current-mode swing-loop output put both margins above 60°, but its start-up then needed a boost that lasts past the benches' measurement windows, so it was not built (design notes). |
 | swing loop phase margin | 42.5° at slow, code 15 (51.6° tt, 50.7° fast), by voltage and current injection | As for the reference loop. |
 | clamp-gate settling | 506 ps at fast (394 tt, 346 slow) | The gate follows its drain, and the drain's own edge sets the time. Halving the clamps gave 481 ps; the follower's size and current did not matter. |
-| balanced loop gain | 1.74 at fast, code 0 and −0.3 V tuning (2.57 tt); no figure at slow | Clamp L 0.5 with longer loads reaches 1.86 on the schematic core. At slow the bench finds no balanced operating point at one of its nine points since the trip-current cell was cascoded. |
+| balanced loop gain | 1.74 at fast, code 0 and −0.3 V tuning (2.57 tt); no figure at slow | Clamp L 0.5 with longer loads reaches 1.86 on the schematic core. At slow the bench finds no balanced operating point at five of its nine points (CI run of 5e96613) since the trip-current cell was cascoded. |
 | frequency spread from mismatch | 0.0479 at slow (0.0449 tt, 0.0438 fast) | Worse than 0.035 to 0.037 before this run's changes. At slow the new tuning stage alone gives 0.030, and the present circuit without the trip-current cell's cascode 0.036, so the cascode raised the cell's share. The cell's devices are not resized yet. |
 | period jitter, stretch goal | 23.5 ps rms at slow (21.9 to 23.5) | The reference's noise has not been reduced yet. The estimate gates nothing. |
 
