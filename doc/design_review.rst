@@ -361,3 +361,8 @@ bench at a time on scratch copies before it was kept, and the design notes
      - Open: a current-mode swing-loop output met both margins; its start-up
        needs a boost that outlasts the benches' windows.
      - reference_stability, swing_loop_stability, reference_startup
+   * - Each sign-off corner pairs its process with its nearer temperature
+       end, so the centre row held there but is missed over the range.
+     - serious, measured
+     - Open: documented as met at the sign-off corners only.
+     - centre_frequency, drift, the crossings

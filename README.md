@@ -20,7 +20,7 @@ Figures come from the clean-clone CI run of 2026-12-25 on commit a776cf7 (`.ci/r
 | row | limit | tt | slow | fast | met |
 | --- | --- | --- | --- | --- | --- |
 | function (clocks toggle rail to rail, complementary) | 1 | 1 | 1 | 1 | yes |
-| centre frequency, code 8, zero tuning | 80 to 120 MHz | 96.98 | 81.05 | 118.30 | yes |
+| centre frequency, code 8, zero tuning | 80 to 120 MHz | 96.98 | 81.05 | 118.30 | at the sign-off corners only |
 | trim reach, nearest code to 100 MHz at 27 °C | ≤ 2% | 0.67 | 1.03 | 0.39 | yes |
 | drift, −40 to 125 °C | ±4% | −5.80 | −5.82 | −5.87 | no |
 | supply change, 1.62 to 1.98 V | ±2% | 1.02 | 0.70 | 1.41 | yes |
@@ -36,6 +36,8 @@ Figures come from the clean-clone CI run of 2026-12-25 on commit a776cf7 (`.ci/r
 | reference start-up | 1 | 1 | 1 | 1 | yes |
 | buffer start-up | 1 | 1 | 1 | 1 | yes |
 | model agreement, largest error over the tuning sweep | ≤ 3% | 1.20 | 1.16 | 1.80 | yes |
+
+Over the temperature range the centre-frequency row is missed at the slow process above about 0 °C and at the fast process below about 105 °C. The drift bench gives 79.14 MHz (slow) and 125.78 MHz (fast) at 27 °C.
 
 The drift at each temperature, from 27 °C (drift bench, the same run):
 
@@ -70,7 +72,7 @@ The project's own rows, from the same run:
 
 The rows not met are listed with their reasons in `signoff/pending`, and the attempts made on each are in `doc/design_notes.md`. At slow the balanced-core bench finds no balanced operating point at five of its nine code and tuning points (code 0 at each tuning, code 8 at zero tuning, code 15 at +0.3 V; clean-clone CI run of 5e96613), so it prints no figure there; that is listed under balanced_gain, whose fast figure misses the row anyway. Both planted faults of the circuits are caught: the reference without its start-up leg fails reference_startup, and the trim bus wired in reverse bit order fails model_agreement. The drawn core's own configuration (`signoff/hogback_core.toml`) ended SIGNOFF PASS in the same run: DRC, LVS and pex clean, the planted single-orientation Cx caught by LVS, and a core area of 7971 µm².
 
-This is the first run with the reference and the tuning stage reworked for temperature and supply. The top cell now carries estimated wire loads between the blocks. The tuning stage's dump devices drain into a level that follows vdd. The swing target takes a PTAT share from the trip-current cell, and that cell's output device is cascoded, because its drain had followed vdd and carried the core's flip 1.4% against the replica's over the supply range. Against the clean-clone CI run of a3997f8, the last before these changes, the supply change went from 2.10 / 2.00 / 2.35% to 1.02 / 0.70 / 1.41% (tt / slow / fast), and the supply bench now also runs −40 and 125 °C at each corner's process, where it stays under 1.6%. The drift went from −6.04 / −5.61 / −6.49% to −5.80 / −5.82 / −5.87%, with the cold end at +2.1 to +2.4%. The flip against the reference went from +3.04 / +1.70 / +1.53% to +1.87 / +1.24 / −0.64%, now met. The tail headroom at slow went from 4.2 to 11.9 mV. The frequency spread from mismatch got worse, from 0.035 to 0.037 to 0.044 to 0.048 (see `signoff/pending`). Cx is 17.74 × 17.74 µm for each half, so the centre frequency keeps 1.3% above 80 MHz at slow and 1.4% below 120 MHz at fast.
+This is the first run with the reference and the tuning stage reworked for temperature and supply. The top cell now carries estimated wire loads between the blocks. The tuning stage's dump devices drain into a level that follows vdd. The swing target takes a PTAT share from the trip-current cell, and that cell's output device is cascoded, because its drain had followed vdd and carried the core's flip 1.4% against the replica's over the supply range. Against the clean-clone CI run of a3997f8, the last before these changes, the supply change went from 2.10 / 2.00 / 2.35% to 1.02 / 0.70 / 1.41% (tt / slow / fast), and the supply bench now also runs −40 and 125 °C at each corner's process, where it stays under 1.6%. The drift went from −6.04 / −5.61 / −6.49% to −5.80 / −5.82 / −5.87%, with the cold end at +2.1 to +2.4%. The flip against the reference went from +3.04 / +1.70 / +1.53% to +1.87 / +1.24 / −0.64%, now met. The tail headroom at slow went from 4.2 to 11.9 mV. The frequency spread from mismatch got worse, from 0.035 to 0.037 to 0.044 to 0.048 (see `signoff/pending`). Cx is 17.74 × 17.74 µm for each half, so the centre frequency keeps 1.3% above 80 MHz and 1.4% below 120 MHz at the slow and fast sign-off corners.
 
 The run took 28 min 54 s of wall time and 139 CPU minutes on 8 cores with an empty HOME (a mismatch run of a scratch copy shared the machine for part of it), with 159 unit tests passing, inside the 185 CPU minutes that keep a 2-core machine inside CI's 120-minute limit. The clean-clone run of ad704c5, with the same circuits, gave the same figures and verdicts in 26 min 16 s and 128 CPU minutes. Between the two, the run of c336317 tried the trip-current cell's cascode gated from vbc, which let the balanced-core bench converge at slow but failed trim_step at fast (4.02%), so it was not kept (see the design notes). The last clean-clone run, of 0aa2d40 (the supply bench's unused worst-of-three figure dropped, and these documents), gave the same figures and verdicts in 25 min 16 s of wall time and 129 CPU minutes, with 156 unit tests passing. The clean-clone run of 0c42cf5 (the loop benches changed, the circuits not) took 42 min 33 s of wall time and 192 CPU minutes with 162 unit tests passing, while scratch simulations shared the machine for all of it; it is not a measure of CI's own cost. The clean-clone run of 5a6711e (these documents), alone on the machine, gave the same figures and verdicts in 33 min 42 s of wall time and 170 CPU minutes, with 162 unit tests passing. Of those, 21 minutes are the balanced-core bench at slow, whose operating points fall to ngspice's transient fallback and print no figure.
 

@@ -73,7 +73,7 @@ The figures come from the clean-clone CI run of commit a776cf7 (2026-12-25), the
 | Parameter | Conditions | Min | Typ | Max | Limit | Met | Source |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | function | both clocks toggle within 10% of each rail and stay complementary, zero tuning, code 8 | 1 | 1 | 1 | 1, at tt alone and at every corner | yes | CI run of a776cf7, extracted core |
-| centre frequency | zero tuning, code 8 | 81.05 MHz (slow) | 96.98 MHz | 118.30 MHz (fast) | 80 to 120 MHz | yes | CI run of a776cf7, extracted core |
+| centre frequency | zero tuning, code 8 | 81.05 MHz (slow) | 96.98 MHz | 118.30 MHz (fast) | 80 to 120 MHz | at the sign-off corners only | CI run of a776cf7, extracted core |
 | trim reach | nearest code to 100 MHz at 27 °C, zero tuning | 0.39% (fast) | 0.67% | 1.03% (slow) | ≤ 2% | yes | CI run of a776cf7, extracted core |
 | drift | −40 to 125 °C against 27 °C | −5.87% (fast) | −5.80% | −5.80% (tt) | ±4% | no | CI run of a776cf7, extracted core |
 | drift, stretch goal | as above | −5.87% (fast) | −5.80% | −5.80% (tt) | ±1.5% | no, stretch | CI run of a776cf7, extracted core |
@@ -90,6 +90,8 @@ The figures come from the clean-clone CI run of commit a776cf7 (2026-12-25), the
 | reference start-up | after enable and after a slow supply ramp | 1 | 1 | 1 | 1 | yes | CI run of a776cf7, reference schematic |
 | buffer start-up | from power-up with either input state | 1 | 1 | 1 | 1 | yes | CI run of a776cf7, buffer schematic |
 | model agreement | largest frequency error of the model over −0.3 to +0.3 V of tuning in 50 mV steps, code 8 | 1.16% (slow) | 1.20% | 1.80% (fast) | ≤ 3% | yes | CI run of a776cf7, model against the extracted core |
+
+Over the temperature range the centre-frequency row is missed at the slow process above about 0 °C and at the fast process below about 105 °C. The drift bench gives 79.14 MHz (slow) and 125.78 MHz (fast) at 27 °C.
 
 The jitter figure is an estimate. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the bench takes the .noise of the timing node at its switching point and refers it through the ramp slope.
 
@@ -148,7 +150,7 @@ Each unmet row is printed with its figure from the CI run of a776cf7 (the two lo
 
 | Row | Figure | Reason |
 | --- | --- | --- |
-| drift | −5.87% at fast (−5.80 tt, −5.82 slow) at 125 °C, +2.06 to +2.43% at −40 °C | The switching delay grows when hot. A PTAT share in the swing target gained about a point at 125 °C; a flatter target cost the swing loop its phase margin at slow and the reference its start-up at fast, and the tuning stage's dump level gives up about a point at 125 °C. The centre row leaves room: the corner ratio is 1.460. |
+| drift | −5.87% at fast (−5.80 tt, −5.82 slow) at 125 °C, +2.06 to +2.43% at −40 °C | The switching delay grows when hot. A PTAT share in the swing target gained about a point at 125 °C; a flatter target cost the swing loop its phase margin at slow and the reference its start-up at fast, and the tuning stage's dump level gives up about a point at 125 °C. At the sign-off corners the centre row leaves room: their ratio is 1.460. |
 | flip against the replica at the extremes | −66.2% at fast, −0.3 V tuning (−51.4 tt, −42.4 slow) | The core's swing follows its own timing current and the replica's does not. Codes 0 and 15 track within 6%, and the tuning range is met. |
 | reference loop phase margin | 28.5° at slow, code 15 (38.8° tt, 52.7° fast), with the swing loop running | The two loops cross over in the same band, and each sits inside the other. A current-mode swing-loop output put both margins above 60°, but its start-up then needed a boost that lasts past the benches' measurement windows, so it was not built (design notes). |
 | swing loop phase margin | 42.5° at slow, code 15 (51.6° tt, 50.7° fast), by voltage and current injection | As for the reference loop. |
@@ -159,7 +161,7 @@ Each unmet row is printed with its figure from the CI run of a776cf7 (the two lo
 
 ### Outside the sign-off corners
 
-The crossing record (doc/crossings.md, made by `make crossings` outside CI) runs each block's short benches at the corner crossings that the ranges allow. There the centre frequency at code 8 spreads from 71.1 to 131.7 MHz, so the PLL must choose a trim code for each part, and the macro has no trim search. The record also lists misses of the balanced gain, the reference's start-up, the tuning headroom and the reference's hold on Vflip at one or two crossings each, which are not mended yet. It was made at commit 8e4fa58, on the redrawn core, before this run's changes to the reference, the tuning stage and Cx, and has not been made again.
+The crossing record (doc/crossings.md, made by `make crossings` outside CI) runs each block's short benches at the corner crossings that the ranges allow. There the centre frequency at code 8 spreads from 71.1 to 131.7 MHz, so the PLL must choose a trim code for each part, and the macro has no trim search. The present circuit misses the centre-frequency row at those crossings as well: over the temperature range it is missed at the slow process above about 0 °C and at the fast process below about 105 °C (drift bench, CI run of a776cf7). The record also lists misses of the balanced gain, the reference's start-up, the tuning headroom and the reference's hold on Vflip at one or two crossings each, which are not mended yet. It was made at commit 8e4fa58, on the redrawn core, before this run's changes to the reference, the tuning stage and Cx, and has not been made again.
 
 ## Plots
 

@@ -167,7 +167,7 @@ The cold end and the supply change are within about half a point of the budget, 
 
 Each row below is still missed in the run named in `signoff/pending`, which also holds its best figure. Scratch runs are copies of a signoff run's deck with the cells edited, one bench at one corner. The attempts are listed with what was changed and what it gave.
 
-**centre_frequency (met, kept for the record).** The kit's resistors and the MIM move together between the corners. Operating points of single elements at 27 °C with the slow and fast corners' resistor and capacitor settings give these spreads (high to low):
+**centre_frequency (met at the three sign-off corners only; missed over the temperature range, see `signoff/pending`).** The kit's resistors and the MIM move together between the corners. Operating points of single elements at 27 °C with the slow and fast corners' resistor and capacitor settings give these spreads (high to low):
 
 | element | spread |
 | --- | --- |
@@ -192,7 +192,7 @@ Each row below is still missed in the run named in `signoff/pending`, which also
 7. With the new tuning stage and the cascoded trip-current cell (the present circuit): −5.80 / −5.82 / −5.87% at 125 °C and +2.19 / +2.43 / +2.06% at −40 °C. The tuning stage's dump level, a pfet diode, falls faster with temperature than the timing node, so the zero-input split favours the timing node when cold: about +1% at −40 °C and −1% at 125 °C. With xsb at 5 units instead of 4.75 the hot end read −5.44 / −5.46 / −5.49%, but the core's flip went to −2.19% of the replica's at fast.
 8. The PTAT copy at 7.5 times the cell's current with R2 at l = 118 (−0.05 %/K, the replica's swing 0.394 V at 125 °C): the swing loop's margin at slow fell to 51.9° (58.9° with 11 kΩ of degeneration), and the reference's start-up error at fast rose to 2.4%. Not kept.
 
-The drift is now held by the reference's loops, not by the centre row: f(fast, 125 °C) / f(slow, −40 °C) is 1.460, with room for about 2.7% more at the hot end. The next levers are a dump level whose drop follows the timing node over temperature (about one point at 125 °C, by attempt 7), and a swing loop whose gain spreads less between slow (23 MHz crossover) and fast (7 MHz), which would let the PTAT share grow.
+At the sign-off corners the drift is now held by the reference's loops, not by the centre row: f(fast, 125 °C) / f(slow, −40 °C) is 1.460, with room for about 2.7% more at the hot end. The next levers are a dump level whose drop follows the timing node over temperature (about one point at 125 °C, by attempt 7), and a swing loop whose gain spreads less between slow (23 MHz crossover) and fast (7 MHz), which would let the PTAT share grow.
 
 **balanced_gain.** The worst case is code 0 at −0.3 V tuning at fast. Schematic core, core_balance at fast: 1.48 as built (1.64 extracted).
 1. Clamp L 0.35 → 0.5: 1.64.
