@@ -13,8 +13,8 @@ vtrim0 trim0 0 {vdd*(code-2*floor(code/2))}
 * first ac run injects a voltage there, the second a current into vg, and the post script
 * combines the two ratios (Tian's method), because the amplifier's output is a current source
 * and the gates are capacitive, so neither side is an ideal break.
-* vbl_amp is tied to vbl as in the top cell: the swing loop runs, and its target and the
-* replica's shifter both sit inside this loop.
+* vbl_amp is tied to vbl as in the top cell, so the swing loop runs while this loop is
+* measured.
 xref vdd 0 en trim0 trim1 trim2 trim3 vbn vbc vbl vbt vbl vg vg_amp hogback_ref
 vopen vg vg_amp dc 0 ac {vinject}
 iinject 0 vg dc 0 ac {iinject}

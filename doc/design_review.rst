@@ -213,10 +213,10 @@ the revised plan (R13 to R24).
        current to its old value the step response decays to zero, and the
        figure (-69 deg) meant nothing.
      - serious, measured
-     - The loop amplifier drives its own port (vg_amp). The bench opens the
-       loop there by voltage and current injection (Tian's method) with the
-       swing loop running, and the swing loop is opened the same way at vbl
-       with this loop running (see the last row of the fifth review).
+     - The reference loop's amplifier drives its own port (vg_amp). The bench
+       opens the loop there by voltage and current injection (Tian's method)
+       with the swing loop running, and the swing loop is opened the same way
+       at vbl with this loop running (see the last row of the fifth review).
      - reference_stability, swing_loop_stability
    * - The master current was 16 to 50% off 300 ns after enable, because vbl
        climbed 0.64 to 0.84 V from zero before the swing loop could act.
@@ -355,11 +355,11 @@ bench at a time on scratch copies before it was kept, and the design notes
        the main term.
      - supply_change, tune_tail_headroom, tune_cm105 (monotonic up to
        +0.9 V), the crossings
-   * - Each loop's margin was read with the other frozen; running together
-       they held 28.5 to 52.7 deg.
+   * - Each loop's margin was read with the other frozen; together they held
+       28.5 to 52.7 deg.
      - serious, measured
-     - Open: a current-mode swing-loop output met both margins; its start-up
-       needs a boost that outlasts the benches' windows.
+     - Amplifiers exchange outputs: the target's sets the master current, the
+       replica's sets vbl; neither loop holds the other.
      - reference_stability, swing_loop_stability, reference_startup
    * - Each sign-off corner pairs its process with its nearer temperature
        end, so the centre row held there but is missed over the range.

@@ -2,7 +2,7 @@
 
 hogback is a 100 MHz tunable relaxation oscillator, a hard macro in SKY130 for the PLL of an automotive sensor-interface chip. It is a source-coupled multivibrator: two matched current sources slew one floating timing capacitor Cx, a cross-coupled nfet_01v8_lvt pair switches it, and clamped loads fix the drain swing. The capacitor flips when the ramping source comes within the pair's turn-on step of its gate, so it holds Vflip = Vswing − ΔVgs at each flip and the period is T = 4·Vflip·Cx/I. A replica-clamp reference copies the whole flip (load, clamp, level shifter, an on device and a switching device) and forces its Vflip across a resistor, so I = Vflip/R and the period becomes a multiple of R·Cx. A degenerated differential pair steers extra current into both ends of Cx for tuning, and a 4-bit trim scales every current of the reference.
 
-The core is drawn (`layout/hogback_core.tcl`) and signed off as a drawn block; the other blocks are schematics. The drain swing is held by a loop: the reference sets the level shifters' bias so that the replica's Vflip equals a target that follows neither vdd nor the swing, and the core's shifters share that bias. A real-number SystemVerilog model (`model/hogback_vco.sv`) gives the frequency from the tuning voltage, supply, temperature and trim code, with its parameters fitted at each corner to block benches that CI runs, and it carries the records too long for CI. The datasheet is `doc/datasheet.md`. Several rows are not met yet (see Results and `signoff/pending`).
+The core is drawn (`layout/hogback_core.tcl`) and signed off as a drawn block; the other blocks are schematics. The drain swing is held by a loop: the reference sets its master current against a target that follows neither vdd nor the swing, a second loop sets the level shifters' bias so that the replica's Vflip equals the master's drop across R, and the core's shifters share that bias. Neither loop runs inside the other. A real-number SystemVerilog model (`model/hogback_vco.sv`) gives the frequency from the tuning voltage, supply, temperature and trim code, with its parameters fitted at each corner to block benches that CI runs, and it carries the records too long for CI. The datasheet is `doc/datasheet.md`. Several rows are not met yet (see Results and `signoff/pending`).
 
 ```
  vtune_p/n ─► hogback_tune ──► xa, xb (sink into the ends of Cx)
@@ -15,66 +15,66 @@ The core is drawn (`layout/hogback_core.tcl`) and signed off as a drawn block; t
 
 ## Results
 
-Figures come from the clean-clone CI run of 2026-12-25 on commit a776cf7 (`.ci/run` on the committed sources, which runs `signoff run` whole on both configurations), except the two loop margins, which come from the clean-clone CI run of 0c42cf5: its loop benches open each loop with the other running, at codes 0, 8 and 15, and it gave the same figures as a776cf7 for every other row. Every row that names hogback_core (centre frequency, trim reach, duty, duty over mismatch) and every whole-oscillator bench use the core extracted from its layout with the project's own extraction (see Core layout below); the other blocks are schematics. A figure marked tt is at 1.8 V and 27 °C; slow is ss, 1.62 V, −40 °C with resistors and capacitors high; fast is ff, 1.98 V, 125 °C with them low.
+Figures come from `signoff sim` runs of the sources of commit 048aa4f, the first with the reference's two amplifiers exchanged (see below): each bench that `signoff run` runs in CI, one bench at one corner per run, with the fixed seeds of the configuration. Every row that names hogback_core (centre frequency, trim reach, duty, duty over mismatch) and every whole-oscillator bench use the core extracted from its layout with the project's own extraction (see Core layout below); the other blocks are schematics. A figure marked tt is at 1.8 V and 27 °C; slow is ss, 1.62 V, −40 °C with resistors and capacitors high; fast is ff, 1.98 V, 125 °C with them low.
 
 | row | limit | tt | slow | fast | met |
 | --- | --- | --- | --- | --- | --- |
 | function (clocks toggle rail to rail, complementary) | 1 | 1 | 1 | 1 | yes |
-| centre frequency, code 8, zero tuning | 80 to 120 MHz | 96.98 | 81.05 | 118.30 | at the sign-off corners only |
-| trim reach, nearest code to 100 MHz at 27 °C | ≤ 2% | 0.67 | 1.03 | 0.39 | yes |
-| drift, −40 to 125 °C | ±4% | −5.80 | −5.82 | −5.87 | no |
-| supply change, 1.62 to 1.98 V | ±2% | 1.02 | 0.70 | 1.41 | yes |
-| tuning at +0.3 V | ≥ +25% | +36.8 | +41.0 | +31.2 | yes |
-| tuning at −0.3 V | ≤ −25% | −39.1 | −46.7 | −31.0 | yes |
+| centre frequency, code 8, zero tuning | 80 to 120 MHz | 96.99 | 81.00 | 118.50 | at the sign-off corners only |
+| trim reach, nearest code to 100 MHz at 27 °C | ≤ 2% | 0.68 | 0.91 | 0.40 | yes |
+| drift, −40 to 125 °C | ±4% | −5.29 | −5.11 | −5.61 | no |
+| supply change, 1.62 to 1.98 V | ±2% | 0.86 | 0.57 | 1.00 | yes |
+| tuning at +0.3 V | ≥ +25% | +36.7 | +41.0 | +31.2 | yes |
+| tuning at −0.3 V | ≤ −25% | −39.0 | −46.6 | −31.0 | yes |
 | tuning monotonic | 1 | 1 | 1 | 1 | yes |
-| duty | 47 to 53% | 50.53 | 50.23 | 50.14 | yes |
-| duty, 20 mismatch samples at each corner | 47 to 53% | 50.57 to 51.77 | 47.97 to 52.11 | 48.51 to 51.44 | yes |
-| start-up, 1 µs after enable | ≤ 1% | 0.0033 | 0.0011 | 0.0062 | yes |
-| supply current | ≤ 2.5 mA | 1.247 | | | yes |
-| period jitter estimate from .noise (stretch) | ≤ 5 ps | 21.9 | 23.5 | 23.3 | stretch, not met |
-| reference loop phase margin, swing loop running, worst of codes 0, 8 and 15 | ≥ 60° | 38.8 | 28.5 | 52.7 | no |
+| duty | 47 to 53% | 50.52 | 50.20 | 50.14 | yes |
+| duty, 20 mismatch samples at each corner | 47 to 53% | 50.54 to 51.77 | 47.95 to 51.94 | 48.39 to 51.42 | yes |
+| start-up, 1 µs after enable | ≤ 1% | 0.0020 | 0.0154 | 0.0079 | yes |
+| supply current | ≤ 2.5 mA | 1.243 | | | yes |
+| period jitter estimate from .noise (stretch) | ≤ 5 ps | 21.5 | 21.4 | 22.8 | stretch, not met |
+| reference loop phase margin, swing loop running, worst of codes 0, 8 and 15 | ≥ 60° | 79.3 | 78.1 | 83.1 | yes |
 | reference start-up | 1 | 1 | 1 | 1 | yes |
 | buffer start-up | 1 | 1 | 1 | 1 | yes |
 | model agreement, largest error over the tuning sweep | ≤ 3% | 1.20 | 1.16 | 1.80 | yes |
 
-Over the temperature range the centre-frequency row is missed at the slow process above about 0 °C and at the fast process below about 105 °C. The drift bench gives 79.14 MHz (slow) and 125.78 MHz (fast) at 27 °C.
+Over the temperature range the centre-frequency row is missed at the slow process above about 5 °C and at the fast process below about 105 °C. The drift bench gives 79.30 MHz (slow) and 125.66 MHz (fast) at 27 °C.
 
-The drift at each temperature, from 27 °C (drift bench, the same run):
+The drift at each temperature, from 27 °C (drift bench, the same runs):
 
 | corner | −40 °C | 0 °C | 27 °C | 85 °C | 125 °C |
 | --- | --- | --- | --- | --- | --- |
-| tt | +2.19% | +1.13% | 97.02 MHz | −3.22% | −5.80% |
-| slow | +2.43% | +1.17% | 79.14 MHz | −3.21% | −5.82% |
-| fast | +2.06% | +1.13% | 125.78 MHz | −3.32% | −5.87% |
+| tt | +2.00% | +1.05% | 97.02 MHz | −2.95% | −5.29% |
+| slow | +2.15% | +1.06% | 79.30 MHz | −2.89% | −5.11% |
+| fast | +1.92% | +1.05% | 125.66 MHz | −3.13% | −5.61% |
 
-The project's own rows, from the same run:
+The project's own rows, from the same runs:
 
 | row | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- |
-| supply change at −40 °C, at the corner's process | ±2% | 0.57 | 0.70 | 0.47 |
-| supply change at 125 °C, at the corner's process | ±2% | 1.43 | 1.56 | 1.41 |
-| flip voltage against the reference's Vflip | ±2% | +1.87 | +1.24 | −0.64 |
-| the same at ±0.3 V tuning and codes 0 and 15, worst | ±2% | −51.4 | −42.4 | −66.2 |
-| drain swing | 0.28 to 0.45 V | 0.369 | 0.382 | 0.344 |
-| drain off level against vdd | ±10 mV | −5.6 | −4.0 | −0.5 |
-| clamp-gate settling | ≤ 300 ps | 394 | 346 | 506 |
-| balanced loop gain, codes 0/8/15, tuning ±0.3 V | ≥ 2 | 2.57 | no figure | 1.74 |
-| swing loop phase margin, voltage and current injection, reference loop running, worst of codes 0, 8 and 15 | ≥ 60° | 51.6 | 42.5 | 50.7 |
+| supply change at −40 °C, at the corner's process | ±2% | 0.46 | 0.57 | 0.38 |
+| supply change at 125 °C, at the corner's process | ±2% | 1.11 | 1.21 | 1.00 |
+| flip voltage against the reference's Vflip | ±2% | +1.82 | +1.23 | −0.61 |
+| the same at ±0.3 V tuning and codes 0 and 15, worst | ±2% | −51.6 | −42.6 | −66.3 |
+| drain swing | 0.28 to 0.45 V | 0.367 | 0.380 | 0.344 |
+| drain off level against vdd | ±10 mV | −5.6 | −3.7 | −0.4 |
+| clamp-gate settling | ≤ 300 ps | 396 | 347 | 507 |
+| balanced loop gain, codes 0/8/15, tuning ±0.3 V | ≥ 2 | 2.56 | no figure | 1.74 |
+| swing loop phase margin, voltage and current injection, reference loop running, worst of codes 0, 8 and 15 | ≥ 60° | 108.0 | 93.6 | 95.9 |
 | swing loop start-up (Vflip within 1% 1 µs after enable) | 1 | 1 | 1 | 1 |
-| replica swing at 27 °C | 0.28 to 0.45 V | 0.378 | 0.394 | 0.362 |
-| voltage across R against the replica's Vflip, −40 to 125 °C | ≤ 2% | 1.64 | 1.84 | 1.65 |
-| largest trim step, 16 codes at 27 °C | ≤ 4% | 3.94 | 3.97 | 3.98 |
-| frequency spread from mismatch, σ/mean of 20 samples | ≤ 0.02 | 0.045 | 0.048 | 0.044 |
-| start-up at −40, 27, 85 and 125 °C, worst | ≤ 1% | 0.019 (−40 °C) | 0.012 (27 °C) | 0.011 (27 °C) |
+| replica swing at 27 °C | 0.28 to 0.45 V | 0.377 | 0.391 | 0.361 |
+| voltage across R against the replica's Vflip, −40 to 125 °C | ≤ 2% | 0.50 | 0.48 | 0.63 |
+| largest trim step, 16 codes at 27 °C | ≤ 4% | 3.93 | 3.96 | 3.95 |
+| frequency spread from mismatch, σ/mean of 20 samples | ≤ 0.02 | 0.035 | 0.036 | 0.036 |
+| start-up at −40, 27, 85 and 125 °C, worst | ≤ 1% | 0.012 (125 °C) | 0.015 (−40 °C) | 0.018 (27 °C) |
 | tuning monotonic from −0.9 to +0.9 V, common mode 0.85 and 1.05 V | 1 | 1 | 1 | 1 |
 | steered fraction of the tuning tail at ±0.3 V, worst | ≥ 0.85 | 1.050 / −0.967 | 1.009 / −0.935 | 1.059 / −0.943 |
 | tuning tail headroom, worst | ≥ 0 mV | 42.8 | 11.9 | 70.6 |
 
-The rows not met are listed with their reasons in `signoff/pending`, and the attempts made on each are in `doc/design_notes.md`. At slow the balanced-core bench finds no balanced operating point at five of its nine code and tuning points (code 0 at each tuning, code 8 at zero tuning, code 15 at +0.3 V; clean-clone CI run of 5e96613), so it prints no figure there; that is listed under balanced_gain, whose fast figure misses the row anyway. Both planted faults of the circuits are caught: the reference without its start-up leg fails reference_startup, and the trim bus wired in reverse bit order fails model_agreement. The drawn core's own configuration (`signoff/hogback_core.toml`) ended SIGNOFF PASS in the same run: DRC, LVS and pex clean, the planted single-orientation Cx caught by LVS, and a core area of 7971 µm².
+The rows not met are listed with their reasons in `signoff/pending`, and the attempts made on each are in `doc/design_notes.md`. At slow the balanced-core bench finds no balanced operating point (code 0 at each tuning, code 8 at zero tuning and code 15 at +0.3 V in the clean-clone CI run of 5e96613), so it prints no figure there; that is listed under balanced_gain, whose fast figure misses the row anyway. The planted fault of the reference without its start-up leg fails reference_startup at each corner on these sources (`signoff sim ref_start` on a patched copy); the trim bus wired in reverse bit order was last caught by model_agreement in the clean-clone CI run of 5e96613. The drawn core is unchanged since that run, whose configuration for it (`signoff/hogback_core.toml`) ended SIGNOFF PASS: DRC, LVS and pex clean, the planted single-orientation Cx caught by LVS, and a core area of 7971 µm².
 
-This is the first run with the reference and the tuning stage reworked for temperature and supply. The top cell now carries estimated wire loads between the blocks. The tuning stage's dump devices drain into a level that follows vdd. The swing target takes a PTAT share from the trip-current cell, and that cell's output device is cascoded, because its drain had followed vdd and carried the core's flip 1.4% against the replica's over the supply range. Against the clean-clone CI run of a3997f8, the last before these changes, the supply change went from 2.10 / 2.00 / 2.35% to 1.02 / 0.70 / 1.41% (tt / slow / fast), and the supply bench now also runs −40 and 125 °C at each corner's process, where it stays under 1.6%. The drift went from −6.04 / −5.61 / −6.49% to −5.80 / −5.82 / −5.87%, with the cold end at +2.1 to +2.4%. The flip against the reference went from +3.04 / +1.70 / +1.53% to +1.87 / +1.24 / −0.64%, now met. The tail headroom at slow went from 4.2 to 11.9 mV. The frequency spread from mismatch got worse, from 0.035 to 0.037 to 0.044 to 0.048 (see `signoff/pending`). Cx is 17.74 × 17.74 µm for each half, so the centre frequency keeps 1.3% above 80 MHz and 1.4% below 120 MHz at the slow and fast sign-off corners.
+**The two loops of the reference.** The reference loop sets the master current: its amplifier compares two copies of the master, one across R2 and one across a pfet diode, with a PTAT share beside R2. The swing loop sets the level shifters' bias: its amplifier compares the far end of R with the replica's switching-device source, so that the replica's Vflip stands across R. Until commit 048aa4f the same two amplifiers had their outputs the other way round: the one on R drove the master's gate and the one on the target drove vbl, so each loop ran inside the other, and with both running the margins were 38.8 / 28.5 / 52.7° and 51.6 / 42.5 / 50.7° (clean-clone CI run of 0c42cf5). Now neither loop's output moves the other's inputs. The exchange also took the old loop amplifier's systematic offset out from between Vflip and I·R, which ran code 8 about 1% faster, and R went from l = 18.3 to 18.55 to put it back. Against the clean-clone CI run of a776cf7 (the same circuits before the exchange), the drift went from −5.80 / −5.82 / −5.87% to −5.29 / −5.11 / −5.61% (tt / slow / fast), the supply change from 1.02 / 0.70 / 1.41% to 0.86 / 0.57 / 1.00%, the voltage across R against the replica's Vflip from 1.64 / 1.84 / 1.65% to 0.50 / 0.48 / 0.63%, the supply change at −40 and 125 °C from at most 0.70 and 1.56% to at most 0.57 and 1.21%, the jitter estimate from 21.9 / 23.5 / 23.3 to 21.5 / 21.4 / 22.8 ps, and the frequency spread from mismatch from 0.045 / 0.048 / 0.044 to 0.035 / 0.036 / 0.036 (still over 0.02). Every other figure stays within 0.2 percentage points, 3 mV, 2 ps or 0.2 MHz of its old value. Cx is 17.74 × 17.74 µm for each half, so the centre frequency keeps 1.3% above 80 MHz and 1.3% below 120 MHz at the slow and fast sign-off corners.
 
-The run took 28 min 54 s of wall time and 139 CPU minutes on 8 cores with an empty HOME (a mismatch run of a scratch copy shared the machine for part of it), with 159 unit tests passing, inside the 185 CPU minutes that keep a 2-core machine inside CI's 120-minute limit. The clean-clone run of ad704c5, with the same circuits, gave the same figures and verdicts in 26 min 16 s and 128 CPU minutes. Between the two, the run of c336317 tried the trip-current cell's cascode gated from vbc, which let the balanced-core bench converge at slow but failed trim_step at fast (4.02%), so it was not kept (see the design notes). The last clean-clone run, of 0aa2d40 (the supply bench's unused worst-of-three figure dropped, and these documents), gave the same figures and verdicts in 25 min 16 s of wall time and 129 CPU minutes, with 156 unit tests passing. The clean-clone run of 0c42cf5 (the loop benches changed, the circuits not) took 42 min 33 s of wall time and 192 CPU minutes with 162 unit tests passing, while scratch simulations shared the machine for all of it; it is not a measure of CI's own cost. The clean-clone run of 5a6711e (these documents), alone on the machine, gave the same figures and verdicts in 33 min 42 s of wall time and 170 CPU minutes, with 162 unit tests passing. Of those, 21 minutes are the balanced-core bench at slow, whose operating points fall to ngspice's transient fallback and print no figure.
+CI runs `signoff run` whole on both configurations. The clean-clone run of 5a6711e (documents only, the circuits of a776cf7), alone on the machine, took 33 min 42 s of wall time and 170 CPU minutes on 8 cores with an empty HOME and 162 unit tests passing, inside the 185 CPU minutes that keep a 2-core machine inside CI's 120-minute limit. Of those, 21 minutes are the balanced-core bench at slow, whose operating points fall to ngspice's transient fallback and print no figure.
 
 Outside CI, `make crossings` runs each block's short benches at the corner crossings and all 16 trim codes at the three corners; its record is `doc/crossings.md`, misses included. It was last made at commit 8e4fa58, before this run's changes to the reference, the tuning stage and Cx, and has not been made again on these circuits.
 
