@@ -15,6 +15,10 @@ itest_n 0 xvco.outn dc 0 ac -0.5
 * the balanced loop gain is 1 - min(Re Y)/Re Y(0).
 .control
 set num_threads=1
+* Where the operating point fails (slow corner), ngspice's transient fallback would ramp
+* for 10 us at every point and take 20 to 25 minutes; 2 ns is enough to show whether a
+* balanced point exists, and the points that find none are the same.
+optran 1 1 1 100p 2n 0
 let gains = vector(9)
 let k = 0
 let ok = 1

@@ -153,7 +153,7 @@ Each unmet row is printed with its figure from the signoff sim runs of 048aa4f a
 | drift | −5.61% at fast (−5.29 tt, −5.11 slow) at 125 °C, +1.92 to +2.15% at −40 °C | The switching delay grows when hot. A PTAT share in the target gained about a point at 125 °C; a flatter target cost, with the loops as they were before commit 048aa4f, the swing loop its phase margin at slow and the reference its start-up at fast, and it has not been tried with the present loops. The tuning stage's dump level gives up about a point at 125 °C. At the sign-off corners the centre row leaves room: their ratio is 1.463. |
 | flip against the replica at the extremes | −66.3% at fast, −0.3 V tuning (−51.6 tt, −42.6 slow) | The core's swing follows its own timing current and the replica's does not. Codes 0 and 15 track within 3%, and the tuning range is met. |
 | clamp-gate settling | 507 ps at fast (396 tt, 347 slow) | The gate follows its drain, and the drain's own edge sets the time. Halving the clamps gave 481 ps; the follower's size and current did not matter. |
-| balanced loop gain | 1.74 at fast, code 0 and −0.3 V tuning (2.56 tt); no figure at slow | Clamp L 0.5 with longer loads reaches 1.86 on the schematic core. At slow the bench finds no balanced operating point (five of its nine points in the CI run of 5e96613) since the trip-current cell was cascoded. |
+| balanced loop gain | 1.74 at fast, code 0 and −0.3 V tuning (2.56 tt); no figure at slow | Clamp L 0.5 with longer loads reaches 1.86 on the schematic core. At slow the bench finds no balanced operating point at four of its nine points (CI run of a6bad8d) since the trip-current cell was cascoded. |
 | frequency spread from mismatch | 0.0365 at fast (0.0346 tt, 0.0356 slow) | 0.045 to 0.048 before the reference's amplifiers were exchanged, and 0.035 to 0.037 before the trip-current cell was cascoded. At slow the tuning stage alone gives 0.030, and the circuit of commit a776cf7 without the trip-current cell's cascode 0.036, so the cascode raised the cell's share. The cell's devices are not resized yet. |
 | period jitter, stretch goal | 22.8 ps rms at fast (21.4 to 22.8) | The reference's noise has not been reduced yet. The estimate gates nothing. |
 

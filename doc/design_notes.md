@@ -109,7 +109,7 @@ The precharge pulls vbl_amp up through xvu until xvd, an nfet like the loop sink
 - The tuning staircase's first level was read while the reference was still settling, so the first step read high at every corner and tune_monotonic failed at fast (77.8 MHz at −0.3 V against 76.8 at −0.2 V). Held at fixed levels the fast corner gives 73.50 and 77.89 MHz. The first level is now held for 900 ns and later steps last 115 ns, each read over its last 100 ns.
 - CI took 39 minutes on 8 cores. The whole-oscillator benches now run at a 50 ps maximum step (87.583 against 87.556 MHz and 50.54 against 50.57% duty at tt for 20 ps, 2.4 times faster), the vco bench runs 700 ns and reads 450 to 700 ns (the same frequency as 540 to 980 ns), and the reference loop bench is an ac run.
 
-- With the trip-current cell's cascode biased from a diode stacked on the cell's own diode, the dc operating points of two benches at slow fell to ngspice's transient fallback under signoff's settings. The swing loop bench's ac point read en as 0 and every bias line at 0 V with one sizing (it failed with a loop gain of 9e-7 at 1 kHz; a plain ngspice run of the same deck converged to the working point), which a 16/1 cascode cured. core_balance still finds no balanced point at slow at one of its nine code and tuning points, so balanced_gain prints nothing at slow (clean-clone CI run of ad704c5). Starting values for the cell's nodes in the bench (.nodeset) and 1000 iterations did not help. A cascode gated from vbc converged everywhere but follows the trim code, and the largest trim step at fast went to 4.02% (clean-clone CI run of c336317); one gated from vg kept the trim steps at 3.97% but the reference missed its start-up at slow and fast (1.26 and 1.08% at 300 ns). The stacked diode was kept, and the missing slow figure stands under balanced_gain in `signoff/pending`, whose fast figure fails the row anyway.
+- With the trip-current cell's cascode biased from a diode stacked on the cell's own diode, the dc operating points of two benches at slow fell to ngspice's transient fallback under signoff's settings. The swing loop bench's ac point read en as 0 and every bias line at 0 V with one sizing (it failed with a loop gain of 9e-7 at 1 kHz; a plain ngspice run of the same deck converged to the working point), which a 16/1 cascode cured. core_balance still finds no balanced point at slow at one of its nine code and tuning points, so balanced_gain prints nothing at slow (clean-clone CI run of ad704c5); with the reference's amplifiers exchanged it misses four (clean-clone CI run of a6bad8d). Each failed point ramped ngspice's transient fallback for 10 µs, about 24 CPU minutes in all; the bench now stops the fallback at 2 ns (`optran`), with the same points missed and the same tt and fast figures. Starting values for the cell's nodes in the bench (.nodeset) and 1000 iterations did not help. A cascode gated from vbc converged everywhere but follows the trim code, and the largest trim step at fast went to 4.02% (clean-clone CI run of c336317); one gated from vg kept the trim steps at 3.97% but the reference missed its start-up at slow and fast (1.26 and 1.08% at 300 ns). The stacked diode was kept, and the missing slow figure stands under balanced_gain in `signoff/pending`, whose fast figure fails the row anyway.
 
 ## Trim
 
