@@ -70,11 +70,11 @@ The project's own rows, from the same runs:
 | steered fraction of the tuning tail at ±0.3 V, worst | ≥ 0.85 | 1.050 / −0.967 | 1.009 / −0.935 | 1.059 / −0.943 |
 | tuning tail headroom, worst | ≥ 0 mV | 42.8 | 11.9 | 70.6 |
 
-The rows not met are listed with their reasons in `signoff/pending`, and the attempts made on each are in `doc/design_notes.md`. At slow the balanced-core bench finds no balanced operating point at four of its nine code and tuning points (code 0 at +0.3 V and code 15 at each tuning, in the clean-clone CI run of a6bad8d and in the runs above), so it prints no figure there; that is listed under balanced_gain, whose fast figure misses the row anyway. The planted fault of the reference without its start-up leg fails reference_startup at each corner on these sources (`signoff sim ref_start` on a patched copy); the trim bus wired in reverse bit order was last caught by model_agreement in the clean-clone CI run of 5e96613. The drawn core is unchanged since that run, whose configuration for it (`signoff/hogback_core.toml`) ended SIGNOFF PASS: DRC, LVS and pex clean, the planted single-orientation Cx caught by LVS, and a core area of 7971 µm².
+The rows not met are listed with their reasons in `signoff/pending`, and the attempts made on each are in `doc/design_notes.md`. At slow the balanced-core bench finds no balanced operating point at four of its nine code and tuning points (code 0 at +0.3 V and code 15 at each tuning, in the runs above and in the clean-clone CI run of 776783f), so it prints no figure there; that is listed under balanced_gain, whose fast figure misses the row anyway. Both planted faults of the circuits are caught in the clean-clone CI run of 776783f: the reference without its start-up leg fails reference_startup, and the trim bus wired in reverse bit order fails model_agreement. The drawn core's own configuration (`signoff/hogback_core.toml`) ended SIGNOFF PASS in the same run: DRC, LVS and pex clean, the planted single-orientation Cx caught by LVS, and a core area of 7971 µm².
 
-**The two loops of the reference.** The reference loop sets the master current: its amplifier compares two copies of the master, one across R2 and one across a pfet diode, with a PTAT share beside R2. The swing loop sets the level shifters' bias: its amplifier compares the far end of R with the replica's switching-device source, so that the replica's Vflip stands across R. Until commit 048aa4f the same two amplifiers had their outputs the other way round: the one on R drove the master's gate and the one on the target drove vbl, so each loop ran inside the other, and with both running the margins were 38.8 / 28.5 / 52.7° and 51.6 / 42.5 / 50.7° (clean-clone CI run of 0c42cf5). Now neither loop's output moves the other's inputs. The exchange also took the old loop amplifier's systematic offset out from between Vflip and I·R, which ran code 8 about 1% faster, and R went from l = 18.3 to 18.55 to put it back. Against the clean-clone CI run of a776cf7 (the same circuits before the exchange), the drift went from −5.80 / −5.82 / −5.87% to −5.29 / −5.11 / −5.61% (tt / slow / fast), the supply change from 1.02 / 0.70 / 1.41% to 0.86 / 0.57 / 1.00%, the voltage across R against the replica's Vflip from 1.64 / 1.84 / 1.65% to 0.50 / 0.48 / 0.63%, the supply change at −40 and 125 °C from at most 0.70 and 1.56% to at most 0.57 and 1.21%, the jitter estimate from 21.9 / 23.5 / 23.3 to 21.5 / 21.4 / 22.8 ps, and the frequency spread from mismatch from 0.045 / 0.048 / 0.044 to 0.035 / 0.036 / 0.036 (still over 0.02). Every other figure stays within 0.2 percentage points, 3 mV, 2 ps or 0.2 MHz of its old value. Cx is 17.74 × 17.74 µm for each half, so the centre frequency keeps 1.3% above 80 MHz and 1.3% below 120 MHz at the slow and fast sign-off corners.
+**The two loops of the reference.** The reference loop sets the master current: its amplifier compares two copies of the master, one across R2 and one across a pfet diode, with a PTAT share beside R2. The swing loop sets the level shifters' bias: its amplifier compares the far end of R with the replica's switching-device source, so that the replica's Vflip stands across R. Neither loop's output moves the other's inputs, so each has its own phase margin. Cx is 17.74 × 17.74 µm for each half and R is l = 18.55 for each half, so the centre frequency keeps 1.3% above 80 MHz and 1.3% below 120 MHz at the slow and fast sign-off corners.
 
-CI runs `signoff run` whole on both configurations. The clean-clone run of a6bad8d (the circuits above), alone on the machine with an empty HOME, gave the same worst-corner figures as the runs above, SIGNOFF PASS for the drawn core, and 162 unit tests passing, in 38 min 25 s of wall time and 210 CPU minutes on 8 cores, over the 185 CPU minutes that keep a 2-core machine inside CI's 120-minute limit. About 24 of those minutes were the balanced-core bench at slow, where ngspice's transient fallback ramped for 10 µs at each of the eight points whose operating point failed; the bench now ends that fallback at 2 ns, which gives the same four missing points in 28 s (`signoff sim core_balance` at each corner, with the same tt and fast figures). That run ended SIGNOFF FAIL only because the planted fault of the reference without its start-up leg no longer applied to the edited netlist; its patch now matches the netlist, and it fails reference_startup at each corner. The clean-clone run of 776783f, with both mended, gave the same worst-corner figures, SIGNOFF OPEN for hogback (every failure a row of `signoff/pending`, both planted faults caught) and SIGNOFF PASS for the drawn core, with 162 unit tests passing, in 30 min 12 s of wall time and 185.0 CPU minutes, at the budget's edge.
+CI runs `signoff run` whole on both configurations. The clean-clone run of 776783f (the circuits above), alone on the machine with an empty HOME, gave the same worst-corner figures as the runs above, SIGNOFF OPEN for hogback (every failure a row of `signoff/pending`) and SIGNOFF PASS for the drawn core, with 162 unit tests passing, in 30 min 12 s of wall time and 185.0 CPU minutes on 8 cores, at the edge of the 185 CPU minutes that keep a 2-core machine inside CI's 120-minute limit.
 
 Outside CI, `make crossings` runs each block's short benches at the corner crossings and all 16 trim codes at the three corners; its record is `doc/crossings.md`, misses included. It was last made at commit 8e4fa58, before this run's changes to the reference, the tuning stage and Cx, and has not been made again on these circuits.
 
