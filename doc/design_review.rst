@@ -366,3 +366,8 @@ bench at a time on scratch copies before it was kept, and the design notes
      - serious, measured
      - Open: documented as met at the sign-off corners only.
      - centre_frequency, drift, the crossings
+   * - The trip-current cell's off state held with the master running; a
+       0.5 ns en glitch left the clock 47% slow.
+     - serious, measured
+     - A start-up on the cell's own current pulls pd while it is off.
+     - reference_cell_off_start, restart_after_glitch

@@ -15,27 +15,27 @@ The core is drawn (`layout/hogback_core.tcl`) and signed off as a drawn block; t
 
 ## Results
 
-Figures come from `signoff sim` runs of the sources of commit 048aa4f, the first with the reference's two amplifiers exchanged (see below): each bench that `signoff run` runs in CI, one bench at one corner per run, with the fixed seeds of the configuration. Every row that names hogback_core (centre frequency, trim reach, duty, duty over mismatch) and every whole-oscillator bench use the core extracted from its layout with the project's own extraction (see Core layout below); the other blocks are schematics. A figure marked tt is at 1.8 V and 27 °C; slow is ss, 1.62 V, −40 °C with resistors and capacitors high; fast is ff, 1.98 V, 125 °C with them low.
+Figures come from `signoff sim` runs of the sources of commit 51e56e8, the first with the trip-current cell's own start-up (see below): each bench that `signoff run` runs in CI, one bench at one corner per run, with the fixed seeds of the configuration. Every row that names hogback_core (centre frequency, trim reach, duty, duty over mismatch) and every whole-oscillator bench use the core extracted from its layout with the project's own extraction (see Core layout below); the other blocks are schematics. A figure marked tt is at 1.8 V and 27 °C; slow is ss, 1.62 V, −40 °C with resistors and capacitors high; fast is ff, 1.98 V, 125 °C with them low.
 
 | row | limit | tt | slow | fast | met |
 | --- | --- | --- | --- | --- | --- |
 | function (clocks toggle rail to rail, complementary) | 1 | 1 | 1 | 1 | yes |
-| centre frequency, code 8, zero tuning | 80 to 120 MHz | 96.99 | 81.00 | 118.50 | at the sign-off corners only |
-| trim reach, nearest code to 100 MHz at 27 °C | ≤ 2% | 0.68 | 0.91 | 0.40 | yes |
+| centre frequency, code 8, zero tuning | 80 to 120 MHz | 96.98 | 81.00 | 118.50 | at the sign-off corners only |
+| trim reach, nearest code to 100 MHz at 27 °C | ≤ 2% | 0.67 | 0.91 | 0.40 | yes |
 | drift, −40 to 125 °C | ±4% | −5.29 | −5.11 | −5.61 | no |
 | supply change, 1.62 to 1.98 V | ±2% | 0.86 | 0.57 | 1.00 | yes |
 | tuning at +0.3 V | ≥ +25% | +36.7 | +41.0 | +31.2 | yes |
 | tuning at −0.3 V | ≤ −25% | −39.0 | −46.6 | −31.0 | yes |
 | tuning monotonic | 1 | 1 | 1 | 1 | yes |
 | duty | 47 to 53% | 50.52 | 50.20 | 50.14 | yes |
-| duty, 20 mismatch samples at each corner | 47 to 53% | 50.54 to 51.77 | 47.95 to 51.94 | 48.39 to 51.42 | yes |
-| start-up, 1 µs after enable | ≤ 1% | 0.0020 | 0.0154 | 0.0079 | yes |
+| duty, 20 mismatch samples at each corner | 47 to 53% | 50.49 to 52.42 | 48.61 to 52.70 | 48.46 to 51.99 | yes |
+| start-up, 1 µs after enable | ≤ 1% | 0.0029 | 0.0008 | 0.0073 | yes |
 | supply current | ≤ 2.5 mA | 1.243 | | | yes |
 | period jitter estimate from .noise (stretch) | ≤ 5 ps | 21.5 | 21.4 | 22.8 | stretch, not met |
 | reference loop phase margin, swing loop running, worst of codes 0, 8 and 15 | ≥ 60° | 79.3 | 78.1 | 83.1 | yes |
 | reference start-up | 1 | 1 | 1 | 1 | yes |
 | buffer start-up | 1 | 1 | 1 | 1 | yes |
-| model agreement, largest error over the tuning sweep | ≤ 3% | 1.20 | 1.16 | 1.80 | yes |
+| model agreement, largest error over the tuning sweep | ≤ 3% | 1.20 | 1.15 | 1.80 | yes |
 
 Over the temperature range the centre-frequency row is missed at the slow process above about 5 °C and at the fast process below about 105 °C. The drift bench gives 79.30 MHz (slow) and 125.66 MHz (fast) at 27 °C.
 
@@ -58,23 +58,27 @@ The project's own rows, from the same runs:
 | drain swing | 0.28 to 0.45 V | 0.367 | 0.380 | 0.344 |
 | drain off level against vdd | ±10 mV | −5.6 | −3.7 | −0.4 |
 | clamp-gate settling | ≤ 300 ps | 396 | 347 | 507 |
-| balanced loop gain, codes 0/8/15, tuning ±0.3 V | ≥ 2 | 2.56 | no figure | 1.74 |
+| balanced loop gain, codes 0/8/15, tuning ±0.3 V | ≥ 2 | 2.56 | 2.78 | 1.74 |
 | swing loop phase margin, voltage and current injection, reference loop running, worst of codes 0, 8 and 15 | ≥ 60° | 108.0 | 93.6 | 95.9 |
 | swing loop start-up (Vflip within 1% 1 µs after enable) | 1 | 1 | 1 | 1 |
+| master current 1 µs after the trip-current cell's gate is released from vss, rest at its operating point | ≤ 1% | 0.00003 | 0.0002 | 0.00003 |
+| frequency 1 µs after a 0.5 ns pulse into the inverter that drives en, 1.62 V, −40 °C (tt and slow only) | ≤ 1% | 0.017 | 0.0033 | |
 | replica swing at 27 °C | 0.28 to 0.45 V | 0.377 | 0.391 | 0.361 |
 | voltage across R against the replica's Vflip, −40 to 125 °C | ≤ 2% | 0.50 | 0.48 | 0.63 |
 | largest trim step, 16 codes at 27 °C | ≤ 4% | 3.93 | 3.96 | 3.95 |
-| frequency spread from mismatch, σ/mean of 20 samples | ≤ 0.02 | 0.035 | 0.036 | 0.036 |
-| start-up at −40, 27, 85 and 125 °C, worst | ≤ 1% | 0.012 (125 °C) | 0.015 (−40 °C) | 0.018 (27 °C) |
+| frequency spread from mismatch, σ/mean of 20 samples | ≤ 0.02 | 0.032 | 0.035 | 0.031 |
+| start-up at −40, 27, 85 and 125 °C, worst | ≤ 1% | 0.015 (125 °C) | 0.0064 (125 °C) | 0.013 (27 °C) |
 | tuning monotonic from −0.9 to +0.9 V, common mode 0.85 and 1.05 V | 1 | 1 | 1 | 1 |
 | steered fraction of the tuning tail at ±0.3 V, worst | ≥ 0.85 | 1.050 / −0.967 | 1.009 / −0.935 | 1.059 / −0.943 |
 | tuning tail headroom, worst | ≥ 0 mV | 42.8 | 11.9 | 70.6 |
 
-The rows not met are listed with their reasons in `signoff/pending`, and the attempts made on each are in `doc/design_notes.md`. At slow the balanced-core bench finds no balanced operating point at four of its nine code and tuning points (code 0 at +0.3 V and code 15 at each tuning, in the runs above and in the clean-clone CI run of 776783f), so it prints no figure there; that is listed under balanced_gain, whose fast figure misses the row anyway. Both planted faults of the circuits are caught in the clean-clone CI run of 776783f: the reference without its start-up leg fails reference_startup, and the trim bus wired in reverse bit order fails model_agreement. The drawn core's own configuration (`signoff/hogback_core.toml`) ended SIGNOFF PASS in the same run: DRC, LVS and pex clean, the planted single-orientation Cx caught by LVS, and a core area of 7971 µm².
+The rows not met are listed with their reasons in `signoff/pending`, and the attempts made on each are in `doc/design_notes.md`. Both planted faults of the circuits were caught in the clean-clone CI run of 776783f: the reference without its start-up leg fails reference_startup, and the trim bus wired in reverse bit order fails model_agreement. On the sources of 51e56e8 the first still fails reference_startup at each corner (signoff sim of ref_start on a patched copy). The drawn core's own configuration (`signoff/hogback_core.toml`) ended SIGNOFF PASS in the same run: DRC, LVS and pex clean, the planted single-orientation Cx caught by LVS, and a core area of 7971 µm².
 
 **The two loops of the reference.** The reference loop sets the master current: its amplifier compares two copies of the master, one across R2 and one across a pfet diode, with a PTAT share beside R2. The swing loop sets the level shifters' bias: its amplifier compares the far end of R with the replica's switching-device source, so that the replica's Vflip stands across R. Neither loop's output moves the other's inputs, so each has its own phase margin. Cx is 17.74 × 17.74 µm for each half and R is l = 18.55 for each half, so the centre frequency keeps 1.3% above 80 MHz and 1.3% below 120 MHz at the slow and fast sign-off corners.
 
-CI runs `signoff run` whole on both configurations. The clean-clone run of 776783f (the circuits above), alone on the machine with an empty HOME, gave the same worst-corner figures as the runs above, SIGNOFF OPEN for hogback (every failure a row of `signoff/pending`) and SIGNOFF PASS for the drawn core, with 162 unit tests passing, in 30 min 12 s of wall time and 185.0 CPU minutes on 8 cores, at the edge of the 185 CPU minutes that keep a 2-core machine inside CI's 120-minute limit.
+**Start-up of the trip-current cell.** The cell that sets the pair's trip current is self-biased and has two start-ups: one acts with the master's at enable, and one compares a copy of the cell's current with a small copy of the master's and restarts the cell whenever it is off while the master runs. The benches ref_cell_off and en_glitch start the reference with the cell off, and pulse en low for about 0.7 ns through a standard inverter with the oscillator running.
+
+CI runs `signoff run` whole on both configurations. The clean-clone run of 776783f, on the circuits before the trip-current cell's own start-up, alone on the machine with an empty HOME, gave the worst-corner figures of that commit, SIGNOFF OPEN for hogback (every failure a row of `signoff/pending`) and SIGNOFF PASS for the drawn core, with 162 unit tests passing, in 30 min 12 s of wall time and 185.0 CPU minutes on 8 cores, at the edge of the 185 CPU minutes that keep a 2-core machine inside CI's 120-minute limit.
 
 Outside CI, `make crossings` runs each block's short benches at the corner crossings and all 16 trim codes at the three corners; its record is `doc/crossings.md`, misses included. It was last made at commit 8e4fa58, before this run's changes to the reference, the tuning stage and Cx, and has not been made again on these circuits.
 

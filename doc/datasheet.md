@@ -24,7 +24,7 @@ The trim DAC scales the master into the three bias lines (vbn for the fixed sour
 
 An inverter in hogback_ref makes en_b. With en low, nfets on en_b pull every bias line (vbn, vbc, vbt, vbl and the master's gate) and the start-up nodes to vss, and pfets on en pull the gates of the pfet mirrors to vdd. No dc path is left. In the core a pfet on en ties xa to vdd, which holds that side's pair device off, so side b always conducts first when the bias returns (a matching pfet on xb is always off). In hogback_buf en low opens the nfet footer (gate en) and the pfet header (gate en_b) of both output amplifiers. An nfet on en_b pulls the clk_p amplifier's output to vss, and the two inverters after it hold clk_p low. A pfet on en pulls the clk_n amplifier's output to vdd, which holds clk_n high. The buffer's follower sinks run from vbn and are off with it. The en_low testbench holds en low with the supply up and reads clk_p, clk_n and the supply current from 200 to 300 ns.
 
-When en rises, a start-up leg in hogback_ref injects into the master's gate until a copy of the master current passes about half its final value, and a precharge lifts vbl to just under its working level. The oscillator is then within 1% of its final frequency 1 µs after enable at every corner and at −40, 27, 85 and 125 °C.
+When en rises, a start-up leg in hogback_ref injects into the master's gate until a copy of the master current passes about half its final value, and a precharge lifts vbl to just under its working level. The trip-current cell has a start-up of its own: while the master runs and a copy of the cell's current stays under about a tenth to a sixth of its working value, a device pulls the cell's pfet mirror on. A short low pulse of en, which leaves the master running and the cell off, is then followed by the same recovery as a full start. The oscillator is then within 1% of its final frequency 1 µs after enable at every corner and at −40, 27, 85 and 125 °C.
 
 ## Ports
 
@@ -66,30 +66,30 @@ The sign-off corners are:
 
 ## Electrical characteristics
 
-The figures come from `signoff sim` runs of the sources of commit 048aa4f, the first with the reference's two amplifiers exchanged: each bench that `signoff run` runs in CI on signoff/hogback.toml, one bench at one corner per run, with the configuration's fixed seeds. Rows of the tuning stage and the buffer alone, which that commit did not change, keep the clean-clone CI run of commit a776cf7 as their source. "Extracted core" means a whole-oscillator testbench with hogback_core extracted from its layout (the project's own C-only extraction, with the MIM plane between metal3 and metal4; see the README) and the other blocks as schematics. A block testbench simulates its block alone as a schematic. Min and max are taken over the three corners, with the corner that gives them, and typ is the tt figure. A figure of 1 is a pass at that corner. For rows judged over fixed-seed mismatch samples, typ gives the range of the 20 tt samples.
+The figures come from `signoff sim` runs of the sources of commit 51e56e8, the first with the trip-current cell's own start-up: each bench that `signoff run` runs in CI on signoff/hogback.toml, one bench at one corner per run, with the configuration's fixed seeds. Rows of the tuning stage and the buffer alone, which that commit did not change, keep the clean-clone CI run of commit a776cf7 as their source. "Extracted core" means a whole-oscillator testbench with hogback_core extracted from its layout (the project's own C-only extraction, with the MIM plane between metal3 and metal4; see the README) and the other blocks as schematics. A block testbench simulates its block alone as a schematic. Min and max are taken over the three corners, with the corner that gives them, and typ is the tt figure. A figure of 1 is a pass at that corner. For rows judged over fixed-seed mismatch samples, typ gives the range of the 20 tt samples.
 
 ### Specification rows
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Met | Source |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| function | both clocks toggle within 10% of each rail and stay complementary, zero tuning, code 8 | 1 | 1 | 1 | 1, at tt alone and at every corner | yes | signoff sim runs of 048aa4f, extracted core |
-| centre frequency | zero tuning, code 8 | 81.00 MHz (slow) | 96.99 MHz | 118.50 MHz (fast) | 80 to 120 MHz | at the sign-off corners only | signoff sim runs of 048aa4f, extracted core |
-| trim reach | nearest code to 100 MHz at 27 °C, zero tuning | 0.40% (fast) | 0.68% | 0.91% (slow) | ≤ 2% | yes | signoff sim runs of 048aa4f, extracted core |
-| drift | −40 to 125 °C against 27 °C | −5.61% (fast) | −5.29% | −5.11% (slow) | ±4% | no | signoff sim runs of 048aa4f, extracted core |
-| drift, stretch goal | as above | −5.61% (fast) | −5.29% | −5.11% (slow) | ±1.5% | no, stretch | signoff sim runs of 048aa4f, extracted core |
-| supply change | 1.98 V against 1.62 V | 0.57% (slow) | 0.86% | 1.00% (fast) | ±2% | yes | signoff sim runs of 048aa4f, extracted core |
-| tuning up | +0.3 V differential through 10 kΩ | +31.2% (fast) | +36.7% | +41.0% (slow) | ≥ +25% | yes | signoff sim runs of 048aa4f, extracted core |
-| tuning down | −0.3 V differential through 10 kΩ | −46.6% (slow) | −39.0% | −31.0% (fast) | ≤ −25% | yes | signoff sim runs of 048aa4f, extracted core |
-| tuning monotonic | −0.3 to +0.3 V in 0.1 V steps | 1 | 1 | 1 | 1 | yes | signoff sim runs of 048aa4f, extracted core |
-| duty | worst of clk_p and clk_n at vdd/2 | 50.14% (fast) | 50.52% | 50.52% (tt) | 47 to 53% | yes | signoff sim runs of 048aa4f, extracted core |
-| duty over mismatch | 20 samples at each corner | 47.95% (slow) | 50.54 to 51.77% | 51.94% (slow) | 47 to 53% | yes | signoff sim runs of 048aa4f, extracted core |
-| start-up | frequency 1 µs after en rises, against the settled frequency | 0.0020% (tt) | 0.0020% | 0.0154% (slow) | ≤ 1% | yes | signoff sim runs of 048aa4f, extracted core |
-| supply current | running, both clocks loaded, tt only | | 1.243 mA | | ≤ 2.5 mA | yes | signoff sim runs of 048aa4f, extracted core |
-| period jitter, stretch goal | estimate from .noise of the sources and of the pair at its switching point, referred through the ramp slope | 21.4 ps (slow) | 21.5 ps | 22.8 ps (fast) | ≤ 5 ps rms | no, stretch | signoff sim runs of 048aa4f, extracted core |
-| reference loop phase margin | swing loop running, worst of codes 0, 8 and 15 | 78.1° (slow) | 79.3° | 83.1° (fast) | ≥ 60° | yes | signoff sim runs of 048aa4f, reference schematic |
-| reference start-up | after enable and after a slow supply ramp | 1 | 1 | 1 | 1 | yes | signoff sim runs of 048aa4f, reference schematic |
+| function | both clocks toggle within 10% of each rail and stay complementary, zero tuning, code 8 | 1 | 1 | 1 | 1, at tt alone and at every corner | yes | signoff sim runs of 51e56e8, extracted core |
+| centre frequency | zero tuning, code 8 | 81.00 MHz (slow) | 96.98 MHz | 118.50 MHz (fast) | 80 to 120 MHz | at the sign-off corners only | signoff sim runs of 51e56e8, extracted core |
+| trim reach | nearest code to 100 MHz at 27 °C, zero tuning | 0.40% (fast) | 0.67% | 0.91% (slow) | ≤ 2% | yes | signoff sim runs of 51e56e8, extracted core |
+| drift | −40 to 125 °C against 27 °C | −5.61% (fast) | −5.29% | −5.11% (slow) | ±4% | no | signoff sim runs of 51e56e8, extracted core |
+| drift, stretch goal | as above | −5.61% (fast) | −5.29% | −5.11% (slow) | ±1.5% | no, stretch | signoff sim runs of 51e56e8, extracted core |
+| supply change | 1.98 V against 1.62 V | 0.57% (slow) | 0.86% | 1.00% (fast) | ±2% | yes | signoff sim runs of 51e56e8, extracted core |
+| tuning up | +0.3 V differential through 10 kΩ | +31.2% (fast) | +36.7% | +41.0% (slow) | ≥ +25% | yes | signoff sim runs of 51e56e8, extracted core |
+| tuning down | −0.3 V differential through 10 kΩ | −46.6% (slow) | −39.0% | −31.0% (fast) | ≤ −25% | yes | signoff sim runs of 51e56e8, extracted core |
+| tuning monotonic | −0.3 to +0.3 V in 0.1 V steps | 1 | 1 | 1 | 1 | yes | signoff sim runs of 51e56e8, extracted core |
+| duty | worst of clk_p and clk_n at vdd/2 | 50.14% (fast) | 50.52% | 50.52% (tt) | 47 to 53% | yes | signoff sim runs of 51e56e8, extracted core |
+| duty over mismatch | 20 samples at each corner | 48.46% (fast) | 50.49 to 52.42% | 52.70% (slow) | 47 to 53% | yes | signoff sim runs of 51e56e8, extracted core |
+| start-up | frequency 1 µs after en rises, against the settled frequency | 0.0008% (slow) | 0.0029% | 0.0073% (fast) | ≤ 1% | yes | signoff sim runs of 51e56e8, extracted core |
+| supply current | running, both clocks loaded, tt only | | 1.243 mA | | ≤ 2.5 mA | yes | signoff sim runs of 51e56e8, extracted core |
+| period jitter, stretch goal | estimate from .noise of the sources and of the pair at its switching point, referred through the ramp slope | 21.4 ps (slow) | 21.5 ps | 22.8 ps (fast) | ≤ 5 ps rms | no, stretch | signoff sim runs of 51e56e8, extracted core |
+| reference loop phase margin | swing loop running, worst of codes 0, 8 and 15 | 78.1° (slow) | 79.3° | 83.1° (fast) | ≥ 60° | yes | signoff sim runs of 51e56e8, reference schematic |
+| reference start-up | after enable and after a slow supply ramp | 1 | 1 | 1 | 1 | yes | signoff sim runs of 51e56e8, reference schematic |
 | buffer start-up | from power-up with either input state | 1 | 1 | 1 | 1 | yes | CI run of a776cf7, buffer schematic |
-| model agreement | largest frequency error of the model over −0.3 to +0.3 V of tuning in 50 mV steps, code 8 | 1.16% (slow) | 1.20% | 1.80% (fast) | ≤ 3% | yes | signoff sim runs of 048aa4f, model against the extracted core |
+| model agreement | largest frequency error of the model over −0.3 to +0.3 V of tuning in 50 mV steps, code 8 | 1.15% (slow) | 1.20% | 1.80% (fast) | ≤ 3% | yes | signoff sim runs of 51e56e8, model against the extracted core |
 
 Over the temperature range the centre-frequency row is missed at the slow process above about 5 °C and at the fast process below about 105 °C. The drift bench gives 79.30 MHz (slow) and 125.66 MHz (fast) at 27 °C.
 
@@ -99,35 +99,37 @@ The jitter figure is an estimate. ngspice has no periodic noise analysis and its
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Met | Source |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| flip against the reference | Cx voltage at each flip against the reference's Vflip | −0.61% (fast) | +1.82% | +1.82% (tt) | ±2% | yes | signoff sim runs of 048aa4f, extracted core |
-| flip against the replica at the extremes | ±0.3 V tuning and codes 0 and 15, worst | −66.3% (fast) | −51.6% | −42.6% (slow) | ±2% | no | signoff sim runs of 048aa4f, extracted core |
-| supply change at −40 °C | 1.98 V against 1.62 V at the corner's process | 0.38% (fast) | 0.46% | 0.57% (slow) | ±2% | yes | signoff sim runs of 048aa4f, extracted core |
-| supply change at 125 °C | as above | 1.00% (fast) | 1.11% | 1.21% (slow) | ±2% | yes | signoff sim runs of 048aa4f, extracted core |
-| drain swing | on-level drop of a core drain below vdd | 0.344 V (fast) | 0.367 V | 0.380 V (slow) | 0.28 to 0.45 V | yes | signoff sim runs of 048aa4f, extracted core |
-| drain off level | against vdd | −5.6 mV (tt) | −5.6 mV | −0.4 mV (fast) | ±10 mV | yes | signoff sim runs of 048aa4f, extracted core |
-| clamp-gate settling | within 10 mV after a drain step | 347 ps (slow) | 396 ps | 507 ps (fast) | ≤ 300 ps | no | signoff sim runs of 048aa4f, extracted core |
-| balanced loop gain | codes 0, 8 and 15, tuning −0.3, 0 and +0.3 V, worst | 1.74 (fast) | 2.56 | 2.56 (tt), no figure at slow | ≥ 2 | no (fast) | signoff sim runs of 048aa4f, extracted core |
-| swing loop phase margin | voltage and current injection, reference loop running, worst of codes 0, 8 and 15 | 93.6° (slow) | 108.0° | 108.0° (tt) | ≥ 60° | yes | signoff sim runs of 048aa4f, reference schematic |
-| swing loop start-up | replica's Vflip within 1% of final 1 µs after enable | 1 | 1 | 1 | 1 | yes | signoff sim runs of 048aa4f, reference schematic |
-| replica swing | at 27 °C | 0.361 V (fast) | 0.377 V | 0.391 V (slow) | 0.28 to 0.45 V | yes | signoff sim runs of 048aa4f, reference schematic |
-| reference holds Vflip | voltage across R against the replica's Vflip, −40 to 125 °C | 0.48% (slow) | 0.50% | 0.63% (fast) | ≤ 2% | yes | signoff sim runs of 048aa4f, reference schematic |
-| largest trim step | 16 codes at 27 °C, zero tuning | 3.93% (tt) | 3.93% | 3.96% (slow) | ≤ 4% | yes | signoff sim runs of 048aa4f, extracted core |
-| frequency spread from mismatch | σ/mean of 20 samples, zero tuning, code 8 | 0.0346 (tt) | 0.0346 | 0.0365 (fast) | ≤ 0.02 | no | signoff sim runs of 048aa4f, extracted core |
-| start-up over temperature | at −40, 27, 85 and 125 °C at each corner, worst | | | 0.018% (fast, 27 °C) | ≤ 1% | yes | signoff sim runs of 048aa4f, extracted core |
-| restart after an enable pulse | frequency 1 µs after a 20 ns low pulse of en | 0.00007% (fast) | 0.0046% | 0.0147% (slow) | ≤ 1% | yes | signoff sim runs of 048aa4f, extracted core |
-| start with a ramped supply | en tied to a supply ramped over 1 µs | 1 | 1 | 1 | 1 | yes | signoff sim runs of 048aa4f, extracted core |
-| tuning, 0.85 V common mode | up and down at ±0.3 V, monotonic | +31.0% up (fast), −45.7% down (slow) | +36.8%, −38.4%, 1 | +41.6% up (slow), −30.6% down (fast) | ≥ +25%, ≤ −25%, 1 | yes | signoff sim runs of 048aa4f, extracted core |
-| tuning, 1.05 V common mode | up and down at ±0.3 V, monotonic | +31.3% up (fast), −47.2% down (slow) | +36.7%, −39.4%, 1 | +41.0% up (slow), −31.2% down (fast) | ≥ +25%, ≤ −25%, 1 | yes | signoff sim runs of 048aa4f, extracted core |
-| tuning over the whole input range | −0.9 to +0.9 V in 0.1 V steps, common mode 0.85 and 1.05 V, clocks running and never falling by more than 0.1% per step | 1 | 1 | 1 | 1 | yes | signoff sim runs of 048aa4f, extracted core |
+| flip against the reference | Cx voltage at each flip against the reference's Vflip | −0.61% (fast) | +1.82% | +1.82% (tt) | ±2% | yes | signoff sim runs of 51e56e8, extracted core |
+| flip against the replica at the extremes | ±0.3 V tuning and codes 0 and 15, worst | −66.3% (fast) | −51.6% | −42.6% (slow) | ±2% | no | signoff sim runs of 51e56e8, extracted core |
+| supply change at −40 °C | 1.98 V against 1.62 V at the corner's process | 0.38% (fast) | 0.46% | 0.57% (slow) | ±2% | yes | signoff sim runs of 51e56e8, extracted core |
+| supply change at 125 °C | as above | 1.00% (fast) | 1.11% | 1.21% (slow) | ±2% | yes | signoff sim runs of 51e56e8, extracted core |
+| drain swing | on-level drop of a core drain below vdd | 0.344 V (fast) | 0.367 V | 0.380 V (slow) | 0.28 to 0.45 V | yes | signoff sim runs of 51e56e8, extracted core |
+| drain off level | against vdd | −5.6 mV (tt) | −5.6 mV | −0.4 mV (fast) | ±10 mV | yes | signoff sim runs of 51e56e8, extracted core |
+| clamp-gate settling | within 10 mV after a drain step | 347 ps (slow) | 396 ps | 507 ps (fast) | ≤ 300 ps | no | signoff sim runs of 51e56e8, extracted core |
+| balanced loop gain | codes 0, 8 and 15, tuning −0.3, 0 and +0.3 V, worst | 1.74 (fast) | 2.56 | 2.78 (slow) | ≥ 2 | no (fast) | signoff sim runs of 51e56e8, extracted core |
+| swing loop phase margin | voltage and current injection, reference loop running, worst of codes 0, 8 and 15 | 93.6° (slow) | 108.0° | 108.0° (tt) | ≥ 60° | yes | signoff sim runs of 51e56e8, reference schematic |
+| swing loop start-up | replica's Vflip within 1% of final 1 µs after enable | 1 | 1 | 1 | 1 | yes | signoff sim runs of 51e56e8, reference schematic |
+| replica swing | at 27 °C | 0.361 V (fast) | 0.377 V | 0.391 V (slow) | 0.28 to 0.45 V | yes | signoff sim runs of 51e56e8, reference schematic |
+| reference holds Vflip | voltage across R against the replica's Vflip, −40 to 125 °C | 0.48% (slow) | 0.50% | 0.63% (fast) | ≤ 2% | yes | signoff sim runs of 51e56e8, reference schematic |
+| largest trim step | 16 codes at 27 °C, zero tuning | 3.93% (tt) | 3.93% | 3.96% (slow) | ≤ 4% | yes | signoff sim runs of 51e56e8, extracted core |
+| frequency spread from mismatch | σ/mean of 20 samples, zero tuning, code 8 | 0.0308 (fast) | 0.0317 | 0.0347 (slow) | ≤ 0.02 | no | signoff sim runs of 51e56e8, extracted core |
+| start-up over temperature | at −40, 27, 85 and 125 °C at each corner, worst | | | 0.015% (tt, 125 °C) | ≤ 1% | yes | signoff sim runs of 51e56e8, extracted core |
+| restart after an enable pulse | frequency 1 µs after a 20 ns low pulse of en | 0.00061% (tt) | 0.00061% | 0.0014% (slow) | ≤ 1% | yes | signoff sim runs of 51e56e8, extracted core |
+| restart after an enable glitch | frequency 1 µs after en, driven by a sky130_fd_sc_hd__inv_2, was low for 0.66 to 0.70 ns, against its value before; at tt and slow, 1.62 V and −40 °C | 0.0033% (slow) | 0.017% | 0.017% (tt) | ≤ 1% | yes | signoff sim runs of 51e56e8, extracted core |
+| reference with the trip-current cell off | master current 1 µs after the cell's gate is released from vss, every other node at its operating point, against the operating point | 0.00003% (tt) | 0.00003% | 0.0002% (slow) | ≤ 1% | yes | signoff sim runs of 51e56e8, reference schematic |
+| start with a ramped supply | en tied to a supply ramped over 1 µs | 1 | 1 | 1 | 1 | yes | signoff sim runs of 51e56e8, extracted core |
+| tuning, 0.85 V common mode | up and down at ±0.3 V, monotonic | +31.0% up (fast), −45.7% down (slow) | +36.8%, −38.4%, 1 | +41.6% up (slow), −30.6% down (fast) | ≥ +25%, ≤ −25%, 1 | yes | signoff sim runs of 51e56e8, extracted core |
+| tuning, 1.05 V common mode | up and down at ±0.3 V, monotonic | +31.3% up (fast), −47.2% down (slow) | +36.7%, −39.4%, 1 | +41.0% up (slow), −31.2% down (fast) | ≥ +25%, ≤ −25%, 1 | yes | signoff sim runs of 51e56e8, extracted core |
+| tuning over the whole input range | −0.9 to +0.9 V in 0.1 V steps, common mode 0.85 and 1.05 V, clocks running and never falling by more than 0.1% per step | 1 | 1 | 1 | 1 | yes | signoff sim runs of 51e56e8, extracted core |
 | steered fraction at +0.3 V | worst of codes 0, 8 and 15, common mode and timing-node level | 1.009 (slow) | 1.050 | 1.059 (fast) | ≥ 0.85 | yes | CI run of a776cf7, tuning stage schematic |
 | steered fraction at −0.3 V | as above | −0.967 (tt) | −0.967 | −0.935 (slow) | ≤ −0.85 | yes | CI run of a776cf7, tuning stage schematic |
 | tuning stage monotonic | smallest rise of each pair's sink per 50 mV step from −0.9 to +0.9 V | 0.00000001% (slow) | 0.000002% | 0.00037% (fast) | ≥ −0.01% | yes | CI run of a776cf7, tuning stage schematic |
 | tuning tail headroom | Vds less Vdsat of the half tails, worst | 11.9 mV (slow) | 42.8 mV | 70.6 mV (fast) | ≥ 0 mV | yes | CI run of a776cf7, tuning stage schematic |
 | steering device headroom | at the timing node's low point, vtune −0.3 to +0.3 V | 116.3 mV (slow) | 222.9 mV | 315.2 mV (fast) | ≥ 0 mV | yes | CI run of a776cf7, tuning stage schematic |
 | buffer duty | clk_p from an ideal 50% core swing | 49.71% (slow) | 50.10% | 50.10% (tt) | 49 to 51% | yes | CI run of a776cf7, buffer schematic |
-| clk_p with en low | | 0.00000072 mV (slow) | 0.00018 mV | 0.25 mV (fast) | ≤ 0.16 V | yes | signoff sim runs of 048aa4f, extracted core |
-| clk_n with en low | equals vdd | 1.62 V (slow) | 1.80 V | 1.98 V (fast) | ≥ 1.46 V | yes | signoff sim runs of 048aa4f, extracted core |
-| supply current with en low | tt only | | 2.1 nA | | ≤ 1 µA | yes | signoff sim runs of 048aa4f, extracted core |
+| clk_p with en low | | 0.00000072 mV (slow) | 0.00018 mV | 0.25 mV (fast) | ≤ 0.16 V | yes | signoff sim runs of 51e56e8, extracted core |
+| clk_n with en low | equals vdd | 1.62 V (slow) | 1.80 V | 1.98 V (fast) | ≥ 1.46 V | yes | signoff sim runs of 51e56e8, extracted core |
+| supply current with en low | tt only | | 2.1 nA | | ≤ 1 µA | yes | signoff sim runs of 51e56e8, extracted core |
 
 ### The drawn core
 
@@ -146,20 +148,20 @@ The drawn core's own configuration (signoff/hogback_core.toml) ended SIGNOFF PAS
 
 ### Rows not met
 
-Each unmet row is printed with its figure from the signoff sim runs of 048aa4f and the reason recorded in signoff/pending. The attempts on each are in doc/design_notes.md.
+Each unmet row is printed with its figure from the signoff sim runs of 51e56e8 and the reason recorded in signoff/pending. The attempts on each are in doc/design_notes.md.
 
 | Row | Figure | Reason |
 | --- | --- | --- |
 | drift | −5.61% at fast (−5.29 tt, −5.11 slow) at 125 °C, +1.92 to +2.15% at −40 °C | The switching delay grows when hot. A PTAT share in the target gained about a point at 125 °C; a flatter target cost, with the loops as they were before commit 048aa4f, the swing loop its phase margin at slow and the reference its start-up at fast, and it has not been tried with the present loops. The tuning stage's dump level gives up about a point at 125 °C. At the sign-off corners the centre row leaves room: their ratio is 1.463. |
 | flip against the replica at the extremes | −66.3% at fast, −0.3 V tuning (−51.6 tt, −42.6 slow) | The core's swing follows its own timing current and the replica's does not. Codes 0 and 15 track within 3%, and the tuning range is met. |
 | clamp-gate settling | 507 ps at fast (396 tt, 347 slow) | The gate follows its drain, and the drain's own edge sets the time. Halving the clamps gave 481 ps; the follower's size and current did not matter. |
-| balanced loop gain | 1.74 at fast, code 0 and −0.3 V tuning (2.56 tt); no figure at slow | Clamp L 0.5 with longer loads reaches 1.86 on the schematic core. At slow the bench finds no balanced operating point at four of its nine points (CI run of a6bad8d) since the trip-current cell was cascoded. |
-| frequency spread from mismatch | 0.0365 at fast (0.0346 tt, 0.0356 slow) | 0.045 to 0.048 before the reference's amplifiers were exchanged, and 0.035 to 0.037 before the trip-current cell was cascoded. At slow the tuning stage alone gives 0.030, and the circuit of commit a776cf7 without the trip-current cell's cascode 0.036, so the cascode raised the cell's share. The cell's devices are not resized yet. |
+| balanced loop gain | 1.74 at fast, code 0 and −0.3 V tuning (2.56 tt, 2.78 slow) | Clamp L 0.5 with longer loads reaches 1.86 on the schematic core. |
+| frequency spread from mismatch | 0.0347 at slow (0.0317 tt, 0.0308 fast) | At slow the tuning stage alone gave 0.030, and the circuit of commit a776cf7 without the trip-current cell's cascode 0.036, so the cascode raised the cell's share. The cell's devices are not resized yet. Adding the cell's start-up shifted the fixed-seed draws, which moved the figure by 3 to 16% (0.0346 / 0.0356 / 0.0365 before); the earlier circuit with those devices tied to the rails gives the same 0.0308 at fast, so the move is the draw's. |
 | period jitter, stretch goal | 22.8 ps rms at fast (21.4 to 22.8) | The reference's noise has not been reduced yet. The estimate gates nothing. |
 
 ### Outside the sign-off corners
 
-The crossing record (doc/crossings.md, made by `make crossings` outside CI) runs each block's short benches at the corner crossings that the ranges allow. There the centre frequency at code 8 spreads from 71.1 to 131.7 MHz, so the PLL must choose a trim code for each part, and the macro has no trim search. The present circuit misses the centre-frequency row at those crossings as well: over the temperature range it is missed at the slow process above about 5 °C and at the fast process below about 105 °C (drift bench, signoff sim runs of 048aa4f). The record also lists misses of the balanced gain, the reference's start-up, the tuning headroom and the reference's hold on Vflip at one or two crossings each, which are not mended yet. It was made at commit 8e4fa58, on the redrawn core, before this run's changes to the reference, the tuning stage and Cx, and has not been made again.
+The crossing record (doc/crossings.md, made by `make crossings` outside CI) runs each block's short benches at the corner crossings that the ranges allow. There the centre frequency at code 8 spreads from 71.1 to 131.7 MHz, so the PLL must choose a trim code for each part, and the macro has no trim search. The present circuit misses the centre-frequency row at those crossings as well: over the temperature range it is missed at the slow process above about 5 °C and at the fast process below about 105 °C (drift bench, signoff sim runs of 51e56e8). The record also lists misses of the balanced gain, the reference's start-up, the tuning headroom and the reference's hold on Vflip at one or two crossings each, which are not mended yet. It was made at commit 8e4fa58, on the redrawn core, before this run's changes to the reference, the tuning stage and Cx, and has not been made again.
 
 ## Plots
 
@@ -267,9 +269,9 @@ A parameter set for another corner is the fit.txt that the model bench writes in
 
 | Corner | Largest error over −0.3 to +0.3 V | Where | Source |
 | --- | --- | --- | --- |
-| tt | −1.20% | −50 mV | signoff sim runs of 048aa4f |
-| slow | −1.16% | −50 mV | signoff sim runs of 048aa4f |
-| fast | −1.80% | −150 mV | signoff sim runs of 048aa4f |
+| tt | −1.20% | −50 mV | signoff sim runs of 51e56e8 |
+| slow | −1.15% | −50 mV | signoff sim runs of 51e56e8 |
+| fast | −1.80% | −150 mV | signoff sim runs of 51e56e8 |
 
 The model runs about 1% slow over most of the sweep at every corner. With the real tuning stage the oscillator runs 0.9% faster at tt than with ideal sinks that carry the stage's measured mean current, so the stage's current while its own node ramps differs from its mean, and the model does not carry that (see the design notes). The error at fast peaks where the fixed source alone is a large share of the current and the switching delay is a quarter of the period. The model's agreement is measured over the tuning sweep at code 8 only. Against the trim table and the drift bench it stays within about 2% (see Plots), and beyond ±0.3 V it has not been compared with transistors.
 

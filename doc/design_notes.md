@@ -59,6 +59,10 @@ The later rows of the table make the swing loop's output a current (the integrat
 
 Fix: the two amplifiers exchange their outputs, with the same devices and the same equilibrium (nr = s2 and ta = tb). The degenerated amplifier on ta and tb drives vg, so the master current is set against the target by a loop that holds only the master, its copies and the target. The 32 µm² amplifier on nr and s2 drives vbl, so the replica's Vflip is forced to the master's drop across R by a loop that holds only the replica. The master, the lines and the target do not depend on vbl, so neither loop runs inside the other: the reference loop's margin is its own (78.1 to 83.1°, crossing at 12 to 20 MHz) and so is the swing loop's (93.6 to 109.3°, crossing at 4 to 54 MHz as the sink's gm moves), and the reference is within 0.04 to 0.05% of its current 300 ns after enable (`signoff sim` of each bench at each corner on the sources of commit 048aa4f, reference schematic). xcc moves with the reference loop's output, and the swing loop keeps the old integrator. The old loop amplifier's systematic offset (3.2 mV at tt) no longer stands between Vflip and I·R, and code 8 ran about 1% faster (97.98 / 81.89 / 119.58 MHz with R at l = 18.3), so R is now l = 18.55 for each half. Against the clean-clone CI run of a776cf7, the reference's hold on Vflip (ref_temp) went from 1.64 / 1.84 / 1.65% to 0.50 / 0.48 / 0.63%, the supply change from 1.02 / 0.70 / 1.41% to 0.86 / 0.57 / 1.00%, at −40 and 125 °C from at most 0.70 and 1.56% to at most 0.57 and 1.21%, and the jitter estimate from 21.9 / 23.5 / 23.3 to 21.5 / 21.4 / 22.8 ps (signoff sim runs of 048aa4f).
 
+**The trip-current cell stayed off while the reference ran.** Since the amplifiers were exchanged, the target, not the replica, sets the master current, and the cell reaches it only through the PTAT share (xtn). With the cell off the master settles 13.15 / 8.89 / 22.41% low (tt / slow / fast), above the threshold of the master's start-up, so sd stays low and xps, then the cell's only start-up, never acts. The swing loop then matches to I·R a replica whose switching device has lost xsb's current, and the core's flip no longer follows it. A short low pulse of en pulls pg to vss through xz8 without taking the master below half, which reaches that state: after a 0.5 ns high pulse into the sky130_fd_sc_hd__inv_2 that drives en (en low for 0.66 to 0.70 ns), the clock ran 47.84% slow 1 µs after en rose again at tt, 1.62 V, −40 °C and 46.6% slow at slow, and stayed there. The start-up benches began from zero current, after a slow supply ramp or after a 20 ns pulse, which discharges the master, so none of them reached the state. Two benches now do: ref_cell_off holds the cell's gate at vss for the operating point (.ic without uic) and releases it, and en_glitch drives en through the inverter (`signoff sim` of each at its corners on commit fa7380b, where both figures above come from). A minimum en pulse width in the datasheet would not have mended it, because the off state stays stable while the reference runs.
+
+Fix: a second start-up that senses the cell's own current. xcn, an lvt nfet at half xpm's size on pg, sinks what two long lvt pfets on p1 (xcp1, xcp2) source, 0.12 to 0.13 µA. While the cell carries under about a tenth to a sixth of its 1.4 to 2.7 µA and the master runs, ck rises and xck pulls pd as xps does. Running, ck sits 5 to 8 mV above vss at each corner, codes 0, 8 and 15, both supply ends and −40 to 125 °C (dc sweeps of the reference alone, scratch), and en low holds ck at vss through xz11. After it, ref_cell_off gives 0.0002% or less at 1 µs and en_glitch 0.017% (tt, 1.62 V, −40 °C) and 0.0033% (slow). On the reference alone (scratch decks of the reference, 90 crossings: tt, ss, ff, sf and fs transistors, passives typical, high and low, −40, 27 and 125 °C, 1.62 and 1.98 V), the cell-off start and en pulses of 0.3, 0.5, 1 and 1.5 ns all end within 0.0016% of the operating point 1 µs later. The steady state does not move: drift, supply change, trim, tuning, the flip rows, both loops' margins and the model agree with the runs of 048aa4f to their printed digits, or within 0.01 point (signoff sim of each bench at each corner on the sources of commit 51e56e8). Two figures moved for other reasons. core_balance now finds the balanced point at all nine points at slow (gain 2.78), where the operating point had failed at four: with the cell's off state gone the solver no longer lands there. The mismatch rows moved because the five new devices shift the fixed-seed draws of every device after them: σ/mean of the frequency went from 0.0346 / 0.0356 / 0.0365 to 0.0317 / 0.0347 / 0.0308, and the circuit of fa7380b with the same five devices tied to the rails gives the same 0.0308 at fast (scratch, `signoff sim vco --samples 20`), so the start-up itself moves nothing, and two draws of 20 samples differ by that much.
+
 **Reference 16 to 50% off its current 300 ns after enable.** After enable vbl must climb from 0 V to 0.64 V (hot) to 0.84 V (cold) before the swing loop acts, and the master current overshot by up to 63% meanwhile. The swing amplifier's output current is set by its input swing over the degeneration (about 9 µA), not by its tail. These were tried, with the enable error at tt / slow / fast (`ref_start`, scratch copies of the reference):
 
 | change | error at 300 ns (%) | note |
@@ -109,7 +113,7 @@ The precharge pulls vbl_amp up through xvu until xvd, an nfet like the loop sink
 - The tuning staircase's first level was read while the reference was still settling, so the first step read high at every corner and tune_monotonic failed at fast (77.8 MHz at −0.3 V against 76.8 at −0.2 V). Held at fixed levels the fast corner gives 73.50 and 77.89 MHz. The first level is now held for 900 ns and later steps last 115 ns, each read over its last 100 ns.
 - CI took 39 minutes on 8 cores. The whole-oscillator benches now run at a 50 ps maximum step (87.583 against 87.556 MHz and 50.54 against 50.57% duty at tt for 20 ps, 2.4 times faster), the vco bench runs 700 ns and reads 450 to 700 ns (the same frequency as 540 to 980 ns), and the reference loop bench is an ac run.
 
-- With the trip-current cell's cascode biased from a diode stacked on the cell's own diode, the dc operating points of two benches at slow fell to ngspice's transient fallback under signoff's settings. The swing loop bench's ac point read en as 0 and every bias line at 0 V with one sizing (it failed with a loop gain of 9e-7 at 1 kHz; a plain ngspice run of the same deck converged to the working point), which a 16/1 cascode cured. core_balance still finds no balanced point at slow at one of its nine code and tuning points, so balanced_gain prints nothing at slow (clean-clone CI run of ad704c5); with the reference's amplifiers exchanged it misses four (clean-clone CI run of a6bad8d). Each failed point ramped ngspice's transient fallback for 10 µs, about 24 CPU minutes in all; the bench now stops the fallback at 2 ns (`optran`), with the same points missed and the same tt and fast figures. Starting values for the cell's nodes in the bench (.nodeset) and 1000 iterations did not help. A cascode gated from vbc converged everywhere but follows the trim code, and the largest trim step at fast went to 4.02% (clean-clone CI run of c336317); one gated from vg kept the trim steps at 3.97% but the reference missed its start-up at slow and fast (1.26 and 1.08% at 300 ns). The stacked diode was kept, and the missing slow figure stands under balanced_gain in `signoff/pending`, whose fast figure fails the row anyway.
+- With the trip-current cell's cascode biased from a diode stacked on the cell's own diode, the dc operating points of two benches at slow fell to ngspice's transient fallback under signoff's settings. The swing loop bench's ac point read en as 0 and every bias line at 0 V with one sizing (it failed with a loop gain of 9e-7 at 1 kHz; a plain ngspice run of the same deck converged to the working point), which a 16/1 cascode cured. core_balance still finds no balanced point at slow at one of its nine code and tuning points, so balanced_gain prints nothing at slow (clean-clone CI run of ad704c5); with the reference's amplifiers exchanged it misses four (clean-clone CI run of a6bad8d). Each failed point ramped ngspice's transient fallback for 10 µs, about 24 CPU minutes in all; the bench now stops the fallback at 2 ns (`optran`), with the same points missed and the same tt and fast figures. Starting values for the cell's nodes in the bench (.nodeset) and 1000 iterations did not help. A cascode gated from vbc converged everywhere but follows the trim code, and the largest trim step at fast went to 4.02% (clean-clone CI run of c336317); one gated from vg kept the trim steps at 3.97% but the reference missed its start-up at slow and fast (1.26 and 1.08% at 300 ns). The stacked diode was kept. With the cell's own start-up (51e56e8) core_balance finds the balanced point at all nine points at slow. Where the earlier circuit failed, the operating point had the cell off (pg at 0.11 V against 0.53 V, the master at 4% of its current, in a scratch run of core_balance at slow on fa7380b's circuit with the five new devices tied to the rails).
 
 ## Trim
 
@@ -200,7 +204,7 @@ At the sign-off corners the drift is held by the reference's loops, not by the c
 1. Clamp L 0.35 → 0.5: 1.64.
 2. Loads l = 19.3 → 23: 1.57.
 3. Both: 1.86.
-None reaches 2, and each moves the swing and the drawn core.
+None reaches 2, and each moves the swing and the drawn core. With the trip-current cell's own start-up (51e56e8) the bench finds the balanced point at all nine points at slow, with 2.78 there (signoff sim at each corner); the fast figure is unchanged.
 
 **supply_change (met, kept for the record).** The frequency rises with vdd at every corner, most at fast.
 1. lvt pfet mirrors at L = 6 and the first trim stage on the master's gate (see the Reference notes): 13.8% down to about 2%.
@@ -231,7 +235,7 @@ In the fast waveform the clamp gate moves 0.88 V per volt of the drain's step an
 
 **trim_step (met on the redrawn core, kept for the record).** See the trim notes. Three DAC versions were built and run: units switched off at the diode (5.7 / 8.8 / 6.1%), units and a master copy with legs of one width (3.92 / 3.94 / 3.95% in scratch runs before the Cx change), and the c legs at l = 6.17 µm (3.97 / 3.98 / 4.02% in the whole run with Cx at 17 µm). On the redrawn core the same DAC gives 3.94 / 3.94 / 3.97% (clean-clone CI run of 930cb4e), and 3.93 / 3.96 / 3.95% with the reference's amplifiers exchanged (signoff sim runs of 048aa4f); with 24 µm drain MIMs it gave 4.06 / 4.05 / 4.08% (see flip_tracks_reference).
 
-**frequency_mismatch.** 1. The first cut's 0.098 came down to 0.029 to 0.032 with larger loop-amplifier inputs, trip-current and bias devices, and R at 2.85 µm. 2. The 20/0.25 tuning devices and the smaller Cx took it to 0.035 to 0.036. 3. Swing-amplifier inputs at 16/4 instead of 4/1 (`signoff sim vco --samples 20` at tt on a scratch copy): 0.0346 against 0.0347, so their offset is not the source. 4. The reference and tuning-stage changes for temperature and supply took it to 0.045 / 0.048 / 0.044 (clean-clone CI run of a776cf7). Scratch runs of `signoff sim vco --corner slow --samples 20`, one block changed back at a time: the new tuning stage with the old reference 0.030, the old tuning stage with the new reference 0.050, the new reference without its PTAT share 0.045, and the present circuit with the trip-current cell's cascode taken out 0.036. So the cascode raised the share of the cell, whose current the frequency follows closely (the replica's switching step is set by it), and the cell's devices (8/1 and 32/1 lvt, 4/4 pfet mirror) are the next to size. 5. With the reference's two amplifiers exchanged (under Reference, The two loops crossed over in one band): 0.0346 / 0.0356 / 0.0365 at tt / slow / fast (`signoff sim vco --samples 20` at each corner on the sources of 048aa4f). Which term fell has not been separated.
+**frequency_mismatch.** 1. The first cut's 0.098 came down to 0.029 to 0.032 with larger loop-amplifier inputs, trip-current and bias devices, and R at 2.85 µm. 2. The 20/0.25 tuning devices and the smaller Cx took it to 0.035 to 0.036. 3. Swing-amplifier inputs at 16/4 instead of 4/1 (`signoff sim vco --samples 20` at tt on a scratch copy): 0.0346 against 0.0347, so their offset is not the source. 4. The reference and tuning-stage changes for temperature and supply took it to 0.045 / 0.048 / 0.044 (clean-clone CI run of a776cf7). Scratch runs of `signoff sim vco --corner slow --samples 20`, one block changed back at a time: the new tuning stage with the old reference 0.030, the old tuning stage with the new reference 0.050, the new reference without its PTAT share 0.045, and the present circuit with the trip-current cell's cascode taken out 0.036. So the cascode raised the share of the cell, whose current the frequency follows closely (the replica's switching step is set by it), and the cell's devices (8/1 and 32/1 lvt, 4/4 pfet mirror) are the next to size. 5. With the reference's two amplifiers exchanged (under Reference, The two loops crossed over in one band): 0.0346 / 0.0356 / 0.0365 at tt / slow / fast (`signoff sim vco --samples 20` at each corner on the sources of 048aa4f). Which term fell has not been separated. 6. With the trip-current cell's own start-up (under Reference, The trip-current cell stayed off while the reference ran): 0.0317 / 0.0347 / 0.0308 (`signoff sim vco --samples 20` at each corner on the sources of 51e56e8). The five new devices shift the fixed-seed draws of every device after them, so these are another 20 samples; the circuit of fa7380b with the same five devices tied to the rails gives the same 0.0308 at fast (scratch), so the start-up itself moves nothing, and the two draws differ by 3 to 16%.
 
 **flip_tracks_reference_extremes.** The core's swing follows its own timing current and the replica's does not, so at ±0.3 V tuning the core's flip moves 40 to 70% from the replica's. 1. Tails at 1.43 times the timing current and 700 Ω degeneration (steered fraction above 0.9). 2. Steering devices 40/0.5. 3. Steering devices 20/0.25. None moves the figure, because the replica sees no tuning current by design. The tuning range (+30.3 / −32.0% at fast) is met.
 
