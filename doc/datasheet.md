@@ -161,7 +161,7 @@ Each unmet row is printed with its figure from the signoff sim runs of 51e56e8 a
 
 ### Outside the sign-off corners
 
-The crossing record (doc/crossings.md, made by `make crossings` outside CI) runs each block's short benches at the corner crossings that the ranges allow. There the centre frequency at code 8 spreads from 71.1 to 131.7 MHz, so the PLL must choose a trim code for each part, and the macro has no trim search. The present circuit misses the centre-frequency row at those crossings as well: over the temperature range it is missed at the slow process above about 5 °C and at the fast process below about 105 °C (drift bench, signoff sim runs of 51e56e8). The record also lists misses of the balanced gain, the reference's start-up, the tuning headroom and the reference's hold on Vflip at one or two crossings each, which are not mended yet. It was made at commit 8e4fa58, on the redrawn core, before this run's changes to the reference, the tuning stage and Cx, and has not been made again.
+The crossing record (doc/crossings.md, made by `make crossings` outside CI) runs each block's short benches at the corner crossings that the ranges allow. There the centre frequency at code 8 spreads from 71.1 to 131.7 MHz, so the PLL must choose a trim code for each part, and the macro has no trim search. The present circuit misses the centre-frequency row at those crossings as well: over the temperature range it is missed at the slow process above about 5 °C and at the fast process below about 105 °C (drift bench, signoff sim runs of 51e56e8). The record also lists misses of the balanced gain, the reference's start-up, the tuning headroom and the reference's hold on Vflip at one or two crossings each, which are not mended yet. It was made at commit 8e4fa58, on the redrawn core, before this run's changes to the reference, the tuning stage and Cx, and has not been made again. With slow transistors, low passives and 125 °C, the present circuit fails the supply-change row at trim codes 0 to 2, where the vbl precharge detector stays on, and at code 8 (+3.59 to +3.66% and +2.27%, scratch runs on the sources of 51e56e8, extracted core).
 
 ## Plots
 

@@ -79,7 +79,7 @@ The precharge pulls vbl_amp up through xvu until xvd, an nfet like the loop sink
 
 **The loop amplifier's input common mode follows vdd.** Operating points at 1.62 and 1.98 V (before the cell cascode): the inputs (nr and s2) sit at 0.69 / 1.04 V at tt, 0.57 / 0.92 V at slow and 0.85 / 1.20 V at fast, and the input pair keeps at least 0.38 V from source to drain against a saturation voltage of at most 0.22 V. The amplifier's offset (nr against s2) moves 0.50 / 0.48 / 0.82 mV between the two supplies, under the 1 mV that would move Vflip by half a percent. The tail (xat) runs in its linear region at every corner (0.15 to 0.28 V against 0.29 to 0.41 V), carrying 13 to 16 µA instead of the 20 µA its ratio gives. It was left so, because its current sets the loop's crossover and the start-up margin. The systematic offset of 1.7 to 4.0 mV takes up most of the reference_holds_vflip row (1.6 to 1.8% against 2%).
 
-**The vbl precharge stays on at code 0 when hot.** At 125 °C and trim code 0 the swing loop holds vbl at 0.57 to 0.59 V, below the level where xvd takes lb low, so lb sits at 0.8 to 1.3 V, xvu pulls on vbl_amp against the loop, and the replica's Vflip ends 2.2% (tt) and 4.5% (slow) below its trend (dc sweeps of the reference alone, scratch). The first block had the same floor at code 0. The start-up depends on where the precharge stops, so the detector has not been moved yet. In the current-mode candidate of the note on the two loops, with the detector at half xrll (4/1) pulling vi, operating points of the reference alone at code 0 and 125 °C (scratch, tt / slow / fast processes) put lb at 0.05 / 0.82 / 0.04 V and the replica's Vflip at 174.3 / 184.4 / 162.2 mV, where the present circuit gives 169.7 / 173.0 / 162.4 mV with lb at 1.24 / 1.33 / 0.13 V. Listed in `signoff/pending`.
+**The vbl precharge stays on at code 0 when hot.** At 125 °C and the lowest trim codes the swing loop holds vbl below the level where xvd takes lb low, so lb stays high and xvu pulls on vbl_amp against the loop. Since the reference's two amplifiers were exchanged the swing loop's amplifier drives vbl, so a detector left on holds that loop open: I·R no longer equals the replica's Vflip, and the frequency moves with it. With slow transistors, low passives and 125 °C the supply-change row fails at codes 0, 1 and 2, where the detector stays on (+3.59 / +3.61 / +3.66%, lb at 1.32 to 1.38 V), and at code 8 (+2.27%, lb at 0.10 to 0.11 V) (scratch runs of the whole oscillator at 1.62 and 1.98 V on the sources of 51e56e8, extracted core). The first block had the same floor at code 0. The start-up depends on where the precharge stops, so the detector has not been moved yet. In the current-mode candidate of the note on the two loops, with the detector at half xrll (4/1) pulling vi, operating points of the reference alone at code 0 and 125 °C (scratch, tt / slow / fast processes) put lb at 0.05 / 0.82 / 0.04 V and the replica's Vflip at 174.3 / 184.4 / 162.2 mV, where the circuit of that time gave 169.7 / 173.0 / 162.4 mV with lb at 1.24 / 1.33 / 0.13 V. Listed in `signoff/pending`.
 
 ## Tuning
 
