@@ -2,8 +2,8 @@ hogback frequency 1 us after a 0.5 ns enable glitch from a standard inverter
 .include $ROOT/benches/harness.inc
 
 * en from a sky130_fd_sc_hd__inv_2 on the load supply: its input falls at 20 ns, enabling
-* the macro, and is high for 0.5 ns (at half supply) from 1320 ns, so en is low for about
-* as long.
+* the macro, and is high for 0.5 ns (at half supply) from 1320 ns. The inverter stretches
+* the pulse: en is below half supply for 0.66 to 0.70 ns at tt and slow (en_low_ps).
 .param glitch_at=1320n glitch_width=0.5n
 ven_in en_in 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 {glitch_at-0.05n} 0 {glitch_at+0.05n} {vdd}
 + {glitch_at+glitch_width-0.05n} {vdd} {glitch_at+glitch_width+0.05n} 0)
