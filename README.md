@@ -72,13 +72,13 @@ The project's own rows, from the same runs:
 | steered fraction of the tuning tail at ±0.3 V, worst | ≥ 0.85 | 1.050 / −0.967 | 1.009 / −0.935 | 1.059 / −0.943 |
 | tuning tail headroom, worst | ≥ 0 mV | 42.8 | 11.9 | 70.6 |
 
-The rows not met are listed with their reasons in `signoff/pending`, and the attempts made on each are in `doc/design_notes.md`. Both planted faults of the circuits were caught in the clean-clone CI run of 776783f: the reference without its start-up leg fails reference_startup, and the trim bus wired in reverse bit order fails model_agreement. On the sources of 51e56e8 the first still fails reference_startup at each corner (signoff sim of ref_start on a patched copy). The drawn core's own configuration (`signoff/hogback_core.toml`) ended SIGNOFF PASS in the same run: DRC, LVS and pex clean, the planted single-orientation Cx caught by LVS, and a core area of 7971 µm².
+The rows not met are listed with their reasons in `signoff/pending`, and the attempts made on each are in `doc/design_notes.md`. Both planted faults of the circuits are caught in the clean-clone CI run of e5bf64a: the reference without its start-up leg fails reference_startup, and the trim bus wired in reverse bit order fails model_agreement. The drawn core's own configuration (`signoff/hogback_core.toml`) ended SIGNOFF PASS in the same run: DRC, LVS and pex clean, the planted single-orientation Cx caught by LVS, and a core area of 7971 µm².
 
 **The two loops of the reference.** The reference loop sets the master current: its amplifier compares two copies of the master, one across R2 and one across a pfet diode, with a PTAT share beside R2. The swing loop sets the level shifters' bias: its amplifier compares the far end of R with the replica's switching-device source, so that the replica's Vflip stands across R. Neither loop's output moves the other's inputs, so each has its own phase margin. Cx is 17.74 × 17.74 µm for each half and R is l = 18.55 for each half, so the centre frequency keeps 1.3% above 80 MHz and 1.3% below 120 MHz at the slow and fast sign-off corners.
 
 **Start-up of the trip-current cell.** The cell that sets the pair's trip current is self-biased and has two start-ups: one acts with the master's at enable, and one compares a copy of the cell's current with a small copy of the master's and restarts the cell whenever it is off while the master runs. The benches ref_cell_off and en_glitch start the reference with the cell off, and pulse en low for about 0.7 ns through a standard inverter with the oscillator running.
 
-CI runs `signoff run` whole on both configurations. The clean-clone run of 776783f, on the circuits before the trip-current cell's own start-up, alone on the machine with an empty HOME, gave the worst-corner figures of that commit, SIGNOFF OPEN for hogback (every failure a row of `signoff/pending`) and SIGNOFF PASS for the drawn core, with 162 unit tests passing, in 30 min 12 s of wall time and 185.0 CPU minutes on 8 cores, at the edge of the 185 CPU minutes that keep a 2-core machine inside CI's 120-minute limit.
+CI runs `signoff run` whole on both configurations. The clean-clone run of e5bf64a (the circuits above), alone on the machine with an empty HOME, ended SIGNOFF OPEN for hogback (every failure a row of `signoff/pending`) and SIGNOFF PASS for the drawn core, with 162 unit tests passing. It gave the figures above, except start-up over temperature: 0.025% at fast, 27 °C, against 0.013% in the runs above. Magic lists the extracted core's capacitors in another order from one extraction to the next, and the start-up figures move at that level. It took 1 h 14 min of wall time and 472 CPU minutes on 8 cores, far over the 185 CPU minutes that keep a 2-core machine inside CI's 120-minute limit (see ci_cpu_budget in `signoff/pending`).
 
 Outside CI, `make crossings` runs each block's short benches at the corner crossings and all 16 trim codes at the three corners; its record is `doc/crossings.md`, misses included. It was last made at commit 8e4fa58, before this run's changes to the reference, the tuning stage and Cx, and has not been made again on these circuits.
 

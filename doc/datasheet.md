@@ -116,7 +116,7 @@ The jitter figure is an estimate. ngspice has no periodic noise analysis and its
 | start-up over temperature | at −40, 27, 85 and 125 °C at each corner, worst | | | 0.015% (tt, 125 °C) | ≤ 1% | yes | signoff sim runs of 51e56e8, extracted core |
 | restart after an enable pulse | frequency 1 µs after a 20 ns low pulse of en | 0.00061% (tt) | 0.00061% | 0.0014% (slow) | ≤ 1% | yes | signoff sim runs of 51e56e8, extracted core |
 | restart after an enable glitch | frequency 1 µs after en, driven by a sky130_fd_sc_hd__inv_2, was low for 0.66 to 0.70 ns, against its value before; at tt and slow, 1.62 V and −40 °C | 0.0033% (slow) | 0.017% | 0.017% (tt) | ≤ 1% | yes | signoff sim runs of 51e56e8, extracted core |
-| reference with the trip-current cell off | master current 1 µs after the cell's gate is released from vss, every other node at its operating point, against the operating point | 0.00003% (tt) | 0.00003% | 0.0002% (slow) | ≤ 1% | yes | signoff sim runs of 51e56e8, reference schematic |
+| reference with the trip-current cell off | master current 1 µs after the cell's gate is released from vss, every other node at its operating point, against the operating point | 0.00003% (fast) | 0.00003% | 0.0002% (slow) | ≤ 1% | yes | signoff sim runs of 51e56e8, reference schematic |
 | start with a ramped supply | en tied to a supply ramped over 1 µs | 1 | 1 | 1 | 1 | yes | signoff sim runs of 51e56e8, extracted core |
 | tuning, 0.85 V common mode | up and down at ±0.3 V, monotonic | +31.0% up (fast), −45.7% down (slow) | +36.8%, −38.4%, 1 | +41.6% up (slow), −30.6% down (fast) | ≥ +25%, ≤ −25%, 1 | yes | signoff sim runs of 51e56e8, extracted core |
 | tuning, 1.05 V common mode | up and down at ±0.3 V, monotonic | +31.3% up (fast), −47.2% down (slow) | +36.7%, −39.4%, 1 | +41.0% up (slow), −31.2% down (fast) | ≥ +25%, ≤ −25%, 1 | yes | signoff sim runs of 51e56e8, extracted core |
